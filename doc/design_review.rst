@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn by reviewers who had no part in it. They worked
+concrete cases by hand at the worst corner and reported only faults they could show. The plan was
+changed as listed here, and no limit was eased. A second reading of the plan added row 12. The last
+column names the run or test that covers each row and says where that run is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With 0.62 V for the mirror diode at slow_cold, M3/M4 grow to 100/300 um, the diode node carries
+       0.35 to 0.75 pF and the mirror pole falls to 0.7 to 1.75 GHz, so the gain at fast_hot drops to
+       about 3 dB.
+     - blocks conv_gain
+     - Headroom re-split: RS about 130 ohm (0.09 V), M1 keeps 0.2 V, the diode gets 0.79 V and about
+       0.2 V of overdrive, so M3 is 12/0.13 um and M4 three copies of it. Long-L bleed.
+     - ``make budget`` prints the 900 MHz current gain factor by factor; conversion at fast_hot
+       (schematic now, extracted once the core is drawn).
+   * - 2
+     - Gain losses missing from the budget: M4's output resistance against the quad, the input
+       coupling divider, a short-L bleed beside 1/gm3.
+     - risks conv_gain
+     - Every loss budgeted per corner; the power reserve goes into folded current before gain is
+       traded against compression.
+     - ``make budget``; conversion at every corner.
+   * - 3
+     - The IF common mode is 0.49 V at slow_cold, below the input range of either pair type at
+       L = 0.13 um.
+     - risks cmfb_cm, cmfb_pm
+     - Sense and target shifted toward vdd by matched rppd dividers to about 0.75 V; NMOS pair near
+       L = 0.5 um.
+     - cmfb bench at every corner; the block bench of lbm_load at slow_cold with wcs and bcs
+       passives and at 1.32 V, printing the tail's drain voltage.
+   * - 4
+     - CMFB margin at slow_cold: unity gain rises to 60 MHz while the IF common-mode pole falls to
+       125 to 160 MHz, leaving 50 to 57 degrees.
+     - risks cmfb_pm
+     - Unity gain 25 to 30 MHz at tt and at most 35 MHz at slow_cold with a MIM cap on vtrim;
+       sense resistors bypassed by MIM caps.
+     - cmfb bench at slow_cold and fast_hot.
+   * - 5
+     - The quad gates are AC-coupled, so .op and .ac see every gate at vbq whatever the LO state. A
+       single injection at vtrim reads a margin that depends on where the cap is drawn, and a
+       crossing-state noise run has no conversion at all.
+     - risks cmfb_pm, voids nf_ssb
+     - Tian's two-injection probe at vtrim; frozen LO states set by the bench through the quad gate
+       nets gp and gn, which are ports of lbm_quad; a common-mode step with the LO running as the
+       cross-check; the same frozen states for .noise.
+     - cmfb bench (worst state and step overshoot); noise bench.
+   * - 6
+     - At the IIP2 limit the 5 MHz line is about 50 uV beside millivolts of DC per mismatch sample,
+       and charged coupling caps leave a slow tail. Either leaks into the first bin.
+     - risks iip2
+     - Coupling networks with R*C at most 30 ns, windows after ten time constants, a rectangular
+       window of exactly 200 ns, two levels with the slopes checked, and a run with no RF that must
+       read 20 dB below the line. The no-RF run is also taken off the two-tone runs before the
+       transform.
+     - pytest (2 mV of DC, a 30 uV tail and a 49 uV line at eight phases); the no-RF run of the
+       twotone bench.
+   * - 7
+     - A typed LO period of 1.1364 ns puts every IF line 28 kHz off the grid and leaks -42 to
+       -46 dBc into the IM bins.
+     - risks iip3, iip2
+     - Period and width written as expressions of 880e6; every bench's post script measures the
+       LO and fails one that is more than 2 ppm off.
+     - pytest: a synthetic two-tone with the deck's period keeps the IM bins below -120 dBc, and a
+       1.1364 ns period fails.
+   * - 8
+     - DIBL moves M1's current by -97 to +70 uA over corners, so a fixed replica leaves the diode
+       current anywhere from 0.10 to 0.27 mA and a 40 uA trim rails.
+     - risks cmfb_cm
+     - Replica branch with its own scaled diode and bleed, so its drain sits where M1's does; trim
+       range at least +-120 uA per side, its current printed.
+     - cmfb bench at every corner (trim current); the review's crossings are still to run.
+   * - 9
+     - The model's linear gain fitted on schematic blocks misses the extracted core by 0.23 to
+       0.6 dB per 10 % of diode-node capacitance.
+     - risks model_gain
+     - Linear gain fitted on the extracted core at the corner's closed-loop operating point;
+       leaf benches fit only the nonlinear terms.
+     - model bench: not built yet (listed in signoff/pending).
+   * - 10
+     - CI time counted to 105 to 140 CPU minutes.
+     - risks landing
+     - Compression stepped every 50 ns in one run; faults aimed at rows of one short run; bench
+       CPU times recorded in the README.
+     - ``signoff run`` in CI with per-bench times; the run pinned to 2 cores is still to come.
+   * - 11
+     - The LO buffer draws about 0.9 mA, not 0.5 mA, and the bias about 0.28 mA.
+     - minor
+     - Budget corrected to about 4.3 mW.
+     - power_mw in the conversion bench.
+   * - 12
+     - The transconductor's replica cannot be diode-connected at slow_cold, so its bias needs a
+       feedback amplifier whose stability and start-up nothing checked.
+     - risks every row
+     - The sensing amplifier and its compensation are defined in lbm_gm.
+     - Block bench ``lbm_gm_loop``: phase margin with the real gate-bias load and a supply and
+       iref ramp at three corners.

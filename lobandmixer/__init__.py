@@ -1,0 +1,1 @@
+"""Spectrum, intercept and budget code of the lobandmixer benches."""

@@ -1,0 +1,65 @@
+import math
+
+import numpy as np
+from spicelib import RawRead
+
+
+class BenchError(Exception):
+    """A bench's output that can't give a figure."""
+
+
+def read(path, names, sweep="time"):
+    """{name: array} of the traces in an ngspice raw file, with the sweep (time or frequency) under its own name.
+    An AC trace stays complex."""
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        found = {name.lower(): name for name in raw.get_trace_names()}
+        wanted = ([sweep] if sweep else []) + list(names)
+        traces = {}
+        for name in wanted:
+            if name.lower() not in found:
+                raise BenchError(f"{path} has no trace {name}; it has {', '.join(found.values())}")
+            values = np.asarray(raw.get_trace(found[name.lower()]).get_wave(0))
+            traces[name] = np.real(values) if sweep != "frequency" or name == sweep else values
+    except BenchError:
+        raise
+    except Exception as error:
+        raise BenchError(f"{path}: {error}") from None
+    for key, values in traces.items():
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"{path}: {key} holds values that are not finite")
+    if sweep:
+        traces[sweep] = np.abs(traces[sweep])
+        if len(traces[sweep]) < 2 or np.any(np.diff(traces[sweep]) <= 0):
+            raise BenchError(f"{path}: {sweep} does not run forward")
+    return traces
+
+
+def uniform(time, values, start, length, points):
+    """The wave on `points` even steps over [start, start + length), read by linear interpolation."""
+    if start < time[0] - 1e-15 or start + length > time[-1] + 1e-15:
+        raise BenchError(f"the window {start:.4g} to {start + length:.4g} s is not inside the run's {time[0]:.4g} to {time[-1]:.4g} s")
+    grid = start + length * np.arange(points) / points
+    return np.interp(grid, time, values)
+
+
+def frequency(time, values, start, length):
+    """The mean frequency of a clock over a window, from its first and last rising crossings of its midpoint."""
+    inside = (time >= start) & (time <= start + length)
+    t, v = time[inside], values[inside]
+    middle = 0.5 * (v.max() + v.min())
+    rising = np.nonzero((v[:-1] < middle) & (v[1:] >= middle))[0]
+    if len(rising) < 3:
+        raise BenchError("the clock has fewer than three rising edges in the window")
+    crossings = t[rising] + (middle - v[rising]) * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def dbm(volts_peak_differential, source_ohms=100.0):
+    """Available power of a differential source with this EMF, in dBm."""
+    return 10 * math.log10(volts_peak_differential ** 2 / (8 * source_ohms) / 1e-3)
+
+
+def emf(power_dbm, source_ohms=100.0):
+    """The differential peak EMF that makes this available power."""
+    return math.sqrt(8 * source_ohms * 1e-3 * 10 ** (power_dbm / 10))
