@@ -15,7 +15,7 @@ conditions = --corner $(corner_name) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),-
 view = $(if $(filter schematic,$(VIEW)),--schematic,$(error VIEW=$(VIEW): the core has no layout yet, so only VIEW=schematic can run))
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup netlist tran twotone cmfb noise mc budget test check layout lvs pex model datasheet clean
+.PHONY: setup netlist tran twotone cmfb noise mc budget block test check layout lvs pex model datasheet clean
 
 setup: build/.python
 
@@ -47,7 +47,16 @@ mc: setup netlist
 	$(sim) twotone --corner tt --samples 16 $(view)
 
 budget: setup netlist
-	$(PYTHON) -m lobandmixer.budget --corner $(corner_name)
+	$(sim) budget $(conditions) $(view)
+
+# Block benches from the design of each cell, on the netlisted schematics: make block BENCH=lbm_gm CORNER=ss
+block: setup netlist
+	@test -f benches/blocks/$(BENCH).sp || { echo "no benches/blocks/$(BENCH).sp"; exit 1; }
+	@rm -rf build/blocks/$(BENCH)/$(corner_name) && mkdir -p build/blocks/$(BENCH)/$(corner_name)
+	$(PYTHON) tools/header.py $(corner_name) $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)) > build/blocks/$(BENCH)/$(corner_name)/header.spice
+	cp build/netlist/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$(BENCH)/$(corner_name)/
+	cd build/blocks/$(BENCH)/$(corner_name) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/blocks/$(BENCH).sp > run.log 2>&1; \
+	  status=$$?; grep -E '^[a-z_0-9]+ += ' run.log; exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests

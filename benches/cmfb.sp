@@ -1,35 +1,7 @@
 lobandmixer common-mode loop margin at frozen LO states, and a step with the LO running
 .include ../spice/lbm_mixer.spice
 
-vsupply vdd 0 {vdd}
-
-* FROZEN LO STATES
-* A bench stand-in for the periodic analyses ngspice lacks. The LO input is held low and the quad gates sit
-* {swing} above or below the buffer's outputs, whose DC level is vbq, so each state keeps the real vbq.
-.param state=1
-.param swing=0.45
-ifrozen vdd frozen_iref 50u
-xfrozen_gm vdd 0 frozen_rfp frozen_rfn frozen_dp frozen_dn frozen_ib_gm lbm_gm
-xfrozen_mirror vdd 0 frozen_dp frozen_dn frozen_sp frozen_sn trim_gate frozen_ib_mirror lbm_mirror
-xfrozen_quad vdd frozen_sp frozen_sn frozen_qgp frozen_qgn frozen_ifp frozen_ifn lbm_quad
-xfrozen_load vdd 0 frozen_ifp frozen_ifn trim_drive frozen_ib_load lbm_load
-xfrozen_lobuf vdd 0 frozen_lo frozen_gp frozen_gn frozen_ib_lobuf lbm_lobuf
-xfrozen_bias vdd 0 frozen_iref frozen_ib_gm frozen_ib_mirror frozen_ib_load frozen_ib_lobuf lbm_bias
-xfrozen_wires 0 frozen_rfp frozen_rfn frozen_dp frozen_dn frozen_sp frozen_sn frozen_qgp frozen_qgn frozen_ifp frozen_ifn trim_drive lbm_wires
-vfrozen_gp frozen_qgp frozen_gp dc {-swing*state}
-vfrozen_gn frozen_qgn frozen_gn dc {swing*state}
-rfrozen_lo frozen_lo 0 50
-rfrozen_rfp frozen_rfp 0 50
-rfrozen_rfn frozen_rfn 0 50
-rfrozen_loadp frozen_ifp frozen_ifmid 1k
-rfrozen_loadn frozen_ifn frozen_ifmid 1k
-cfrozen_loadp frozen_ifp 0 1p
-cfrozen_loadn frozen_ifn 0 1p
-
-* Tian's probe: the loop is broken between the amplifier's output (trim_drive, with the dominant cap) and the
-* trim gates (trim_gate), once with a series voltage and once with a shunt current.
-vprobe trim_gate trim_drive dc 0 ac 0
-iprobe 0 trim_gate dc 0 ac 0
+.include frozen.spice
 
 * LO RUNNING
 * The same cells with the LO on; a 20 uA step into vtrim at 250 ns shows the loop's damping.

@@ -139,7 +139,91 @@ def cmfb(folder):
     return figures
 
 
-BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compression, "cmfb": cmfb}
+POST_SWITCH = ("xfrozen_quad", "xfrozen_load")
+SOURCE = ("rsource_p", "rsource_n")
+
+
+def _noise_densities(path, frequency):
+    """{device: output noise density in V^2/Hz} at the one frequency that the run holds.
+
+    A device's own total is the name whose parent (the name less its last _part) is no other name; the rest
+    are its parts (thermal, flicker and the like)."""
+    traces = waves.read_real(path)
+    if "frequency" not in traces or len(traces["frequency"]) != 1 or abs(traces["frequency"][0] / frequency - 1) > 1e-9:
+        raise BenchError(f"{path} is not a noise run at {frequency / 1e6:g} MHz alone")
+    shares = {name: values for name, values in traces.items() if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {name.removeprefix("onoise_"): float(values[0]) ** 2 for name, values in shares.items() if name.rsplit("_", 1)[0] not in shares}
+    if not totals or "onoise_spectrum" not in traces:
+        raise BenchError(f"{path} holds no device's share of the noise")
+    whole = float(traces["onoise_spectrum"][0]) ** 2
+    if abs(sum(totals.values()) / whole - 1) > 0.02:
+        raise BenchError(f"{path}: the devices' shares add to {sum(totals.values()) / whole:.3f} of the total")
+    return totals
+
+
+def noise(folder):
+    """SSB noise figure, an estimate from frozen LO states (ngspice has no periodic noise analysis).
+
+    The noise of everything before the quad (source included) is taken at 900 MHz with the pair on and counted
+    twice, for the signal and the image band, since a square LO converts both with the same 2/pi. The quad and
+    the load add their own noise at the 20 MHz IF, taken at the crossing, which overstates the quad's share.
+    Both are referred to the source's share of the output: the source noise at RF through the conversion gain."""
+    front = _noise_densities(folder / "noise_on_900.raw", RF)
+    source = sum(value for name, value in front.items() if any(part in name for part in SOURCE))
+    if source <= 0:
+        raise BenchError("the source resistors add no noise at 900 MHz")
+    ahead = sum(value for name, value in front.items() if not any(part in name for part in POST_SWITCH))
+    back = _noise_densities(folder / "noise_crossing_20.raw", IF)
+    after = sum(value for name, value in back.items() if any(part in name for part in POST_SWITCH))
+    current = abs(waves.read(folder / "noise_on_current.raw", ["rf_current"], sweep="frequency")["rf_current"][0])
+    impedance = abs(waves.read(folder / "noise_crossing_impedance.raw", ["if_impedance"], sweep="frequency")["if_impedance"][0])
+    conversion = 2 / np.pi * current * impedance / 2
+    source_at_input = 4 * 1.380649e-23 * (273.15 + float(os.environ.get("SIGNOFF_TEMP", 27))) * 100
+    factor = 2 * ahead / source + after / (conversion ** 2 * source_at_input)
+    return {"nf_ssb_db": float(10 * np.log10(factor)), "front_factor_db": float(10 * np.log10(ahead / source)),
+            "conversion_gain_db": float(20 * np.log10(conversion)), "estimate": 1}
+
+
+BLOCKS = ("xfrozen_gm", "xfrozen_mirror", "xfrozen_quad", "xfrozen_load", "xfrozen_lobuf", "xfrozen_bias", "rsource")
+DISTORTION_START = 150e-9
+DISTORTION_WINDOW = 100e-9
+
+
+def harmonics(time, wave, fundamental=RF, start=DISTORTION_START, length=DISTORTION_WINDOW):
+    """(second, third) harmonic below the fundamental in dB."""
+    amplitudes = spectrum.lines(time, wave, start, length, 5000)
+    first = spectrum.line(amplitudes, fundamental, length)
+    return tuple(float(spectrum.db(spectrum.line(amplitudes, order * fundamental, length) / first)) for order in (2, 3))
+
+
+def budget(folder):
+    """The conversion gain factor by factor, each block's harmonics and each block's share of the output noise."""
+    ac = waves.read(folder / "budget_ac.raw", ["pins", "gates", "gm_current", "mirror_current", "quad_current"], sweep="frequency")
+    point = {name: values[0] for name, values in ac.items()}
+    load = abs(waves.read(folder / "budget_if.raw", ["if_impedance"], sweep="frequency")["if_impedance"][0]) / 2
+    figures = {
+        "coupling": abs(point["gates"] / point["pins"]),
+        "gm_ms": abs(point["gm_current"] / point["gates"]) * 1e3,
+        "mirror_gain": abs(point["mirror_current"] / point["gm_current"]),
+        "quad_transfer": abs(point["quad_current"] / point["mirror_current"]),
+        "switching": 2 / np.pi,
+        "load_ohm": load,
+    }
+    figures["gain_estimate_db"] = float(20 * np.log10(2 / np.pi * abs(point["quad_current"] / point["pins"]) * load))
+    wave = waves.read(folder / "budget_tran.raw", ["i(gm_p)", "gm_diff", "i(mirror_p)", "mirror_diff", "i(quad_p)", "quad_diff"])
+    for block in ("gm", "mirror", "quad"):
+        figures[f"hd2_{block}_db"] = harmonics(wave["time"], wave[f"i({block}_p)"])[0]
+        figures[f"hd3_{block}_db"] = harmonics(wave["time"], wave[f"{block}_diff"])[1]
+    shares = _noise_densities(folder / "budget_noise.raw", RF)
+    total = sum(shares.values())
+    for block in BLOCKS:
+        part = sum(value for name, value in shares.items() if block in name)
+        figures[f"noise_{block.removeprefix('xfrozen_')}_pct"] = 100 * part / total
+    return figures
+
+
+BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compression, "cmfb": cmfb, "noise": noise,
+           "budget": budget}
 
 
 def main(argv):

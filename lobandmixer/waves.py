@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
@@ -30,8 +32,36 @@ def read(path, names, sweep="time"):
             raise BenchError(f"{path}: {key} holds values that are not finite")
     if sweep:
         traces[sweep] = np.abs(traces[sweep])
-        if len(traces[sweep]) < 2 or np.any(np.diff(traces[sweep]) <= 0):
+        if len(traces[sweep]) < (2 if sweep == "time" else 1) or np.any(np.diff(traces[sweep]) <= 0):
             raise BenchError(f"{path}: {sweep} does not run forward")
+    return traces
+
+
+def read_real(path):
+    """{name: array} of a real ngspice binary raw file in which names may repeat (the noise shares of OSDI
+    devices do, which the raw reader above refuses). A repeated name keeps its first column."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise BenchError(f"{path} is no binary raw file")
+    header = head.decode("latin-1")
+    counts = {key: int(value) for key, value in re.findall(r"(?m)^No\. (Variables|Points): *(\d+)", header)}
+    if set(counts) != {"Variables", "Points"} or "Flags: real" not in header:
+        raise BenchError(f"{path} is not a real raw file with its sizes")
+    names = re.findall(r"(?m)^\t\d+\t([^\t\n]+)\t", header.split("Variables:\n", 1)[-1])
+    if len(names) != counts["Variables"]:
+        raise BenchError(f"{path} names {len(names)} of its {counts['Variables']} variables")
+    if len(body) != 8 * counts["Variables"] * counts["Points"]:
+        raise BenchError(f"{path} holds {len(body)} bytes of data, not {8 * counts['Variables'] * counts['Points']}")
+    values = np.frombuffer(body, dtype="<f8").reshape(counts["Points"], counts["Variables"])
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path} holds values that are not finite")
+    traces = {}
+    for column, name in enumerate(names):
+        traces.setdefault(name, values[:, column].copy())
     return traces
 
 
