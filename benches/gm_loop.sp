@@ -24,7 +24,7 @@ rsource_p rfp 0 50
 rsource_n rfn 0 50
 
 * LOOP PROBE
-* lbm_gm_probe is lbm_gm with the replica's gate moved to probe_gate, written by the bench's command. The bias
+* lbm_gm_probe is lbm_gm with the replica's gate moved to probe_gate, written by lobandmixer.loop. The bias
 * resistors, coupling caps, M1/M2 and the compensation cap stay on gate_bias, the amplifier's side.
 vprobe_supply probe_vdd 0 {vdd}
 iprobe_bias probe_ibias 0 {ibench}
@@ -45,12 +45,13 @@ rprobe_source_n probe_rfn 0 50
 set num_threads=1
 * uic: every node starts at 0 V, as at power-up
 tran 1n 6u uic
-let diode_ua = 1e6*i(vdiode_p)
-write gm_loop_startup.raw v(xdut.gate_bias) diode_ua v(vdd)
+let watched = v(xdut.gate_bias)
+write loop_startup.raw watched
 * The probe's copy has steady supplies, so its operating point is where the ramp must end.
 op
-let diode_op_ua = 1e6*i(vprobe_diode)
-write gm_loop_op.raw v(gate_bias) diode_op_ua
+let watched_op = v(gate_bias)
+let diode_ua = 1e6*i(vprobe_diode)
+write loop_op.raw watched_op diode_ua
 alter vprobe ac=1
 alter iprobe ac=0
 ac dec 40 1k 10g
@@ -61,5 +62,5 @@ ac dec 40 1k 10g
 let voltage_ratio = -{$voltage_plot}.v(gate_bias)/{$voltage_plot}.v(probe_gate)
 let current_ratio = i(vprobe)/(1 - i(vprobe))
 let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
-write gm_loop_ac.raw loop
+write loop_ac.raw loop
 .endc

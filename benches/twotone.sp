@@ -2,27 +2,18 @@ lobandmixer two tones at 900 and 905 MHz
 .include ../spice/lbm_mixer.spice
 .include sources.spice
 
-* Each tone's available power; the deck runs -20 dBm, 3 dB lower, and no RF.
+* Each tone's available power is -20 dBm, then 3 dB lower from 500 ns, then off from 800 ns. Both tones pass
+* zero at those instants. The windows start at 300, 600 and 900 ns, so each level settles 100 ns or more.
 .param ptone=-20
-.param on=1
-.param vtone={on*sqrt(8*100*1e-3*pwr(10, ptone/10))}
-vrfp sourcep tonep sin(0 {vtone/2} 900e6)
-vtonep tonep 0 sin(0 {vtone/2} 905e6)
-vrfn sourcen tonen sin(0 {-vtone/2} 900e6)
-vtonen tonen 0 sin(0 {-vtone/2} 905e6)
+.func emf(p) {sqrt(8*100*1e-3*pwr(10, p/10))}
+vamplitude amplitude 0 pwl(0 {emf(ptone)} 500n {emf(ptone)} 500.001n {emf(ptone-3)} 800n {emf(ptone-3)} 800.001n 0)
+brfp sourcep 0 v=0.5*v(amplitude)*(sin(2*3.14159265358979*900e6*time) + sin(2*3.14159265358979*905e6*time))
+brfn sourcen 0 v=-0.5*v(amplitude)*(sin(2*3.14159265358979*900e6*time) + sin(2*3.14159265358979*905e6*time))
 
-.tran 10p 500n 0 10p
+.tran 10p 1100n 0 10p
 
 .control
 set num_threads=1
 run
-write twotone_high.raw v(rfp) v(rfn) v(ifp) v(ifn) v(lo)
-alterparam ptone=-23
-reset
-run
-write twotone_low.raw v(rfp) v(rfn) v(ifp) v(ifn) v(lo)
-alterparam on=0
-reset
-run
-write twotone_quiet.raw v(rfp) v(rfn) v(ifp) v(ifn) v(lo)
+write twotone.raw v(rfp) v(rfn) v(ifp) v(ifn) v(lo) v(amplitude)
 .endc

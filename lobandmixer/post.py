@@ -41,43 +41,49 @@ def conversion(folder):
     }
 
 
-TONES = (900e6, 905e6)
-TWOTONE_LEVELS = {"high": -20.0, "low": -23.0}
+TWOTONE_WINDOWS = {"high": 300e-9, "low": 600e-9, "quiet": 900e-9}
 FLOOR_MARGIN_DB = 20.0
+PRODUCTS = (5e6, 15e6, 20e6, 25e6, 30e6)
 
 
-def _twotone_output(folder, name):
-    traces = waves.read(folder / f"twotone_{name}.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)"])
-    spectrum.check_clock(waves.frequency(traces["time"], traces["v(lo)"], START, spectrum.WINDOW), LO)
-    return traces["time"], _differential(traces, "v(ifp)", "v(ifn)")
-
-
-def _twotone_lines(output, reference=None):
-    amplitudes = spectrum.lines(*output, START, reference=reference)
-    return {frequency: float(spectrum.db(spectrum.line(amplitudes, frequency))) for frequency in (5e6, 15e6, 20e6, 25e6, 30e6)}
+def _twotone_lines(time, output, start, reference=None):
+    amplitudes = spectrum.lines(time, output, start, reference=reference)
+    return {frequency: float(spectrum.db(spectrum.line(amplitudes, frequency))) for frequency in PRODUCTS}
 
 
 def twotone(folder):
-    """IIP3 from the 15 and 30 MHz products, IIP2 from the 5 MHz product, at two levels, against a run with no RF."""
-    outputs = {name: _twotone_output(folder, name) for name in ("high", "low", "quiet")}
-    runs = {name: _twotone_lines(outputs[name], outputs["quiet"]) for name in ("high", "low")}
-    runs["quiet"] = _twotone_lines(outputs["quiet"])
-    levels = [TWOTONE_LEVELS["low"], TWOTONE_LEVELS["high"]]
+    """IIP3 from the 15 and 30 MHz products, IIP2 from the 5 MHz product, at two levels, against the window
+    with no RF, which is also taken off the other two before the transform."""
+    traces = waves.read(folder / "twotone.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "v(amplitude)"])
+    time = traces["time"]
+    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], TWOTONE_WINDOWS["high"], spectrum.WINDOW), LO)
+    output = _differential(traces, "v(ifp)", "v(ifn)")
+    runs, levels = {}, {}
+    for name in ("high", "low"):
+        start = TWOTONE_WINDOWS[name]
+        reference = (time - (TWOTONE_WINDOWS["quiet"] - start), output)
+        runs[name] = _twotone_lines(time, output, start, reference)
+        source = waves.uniform(time, traces["v(amplitude)"], start, spectrum.WINDOW, spectrum.POINTS)
+        if np.ptp(source) > 1e-9 * np.max(source):
+            raise BenchError(f"the RF level moves inside the {name} window")
+        levels[name] = waves.dbm(float(source[0]))
+    runs["quiet"] = _twotone_lines(time, output, TWOTONE_WINDOWS["quiet"])
     high, low, quiet = runs["high"], runs["low"], runs["quiet"]
+    inputs = [levels["low"], levels["high"]]
     for wanted, frequencies in ((1, (20e6, 25e6)), (3, (15e6, 30e6))):
         for frequency in frequencies:
-            measured = intercept.slope(levels, [low[frequency], high[frequency]])
+            measured = intercept.slope(inputs, [low[frequency], high[frequency]])
             intercept.check_slope(f"the {frequency / 1e6:g} MHz line", measured, wanted, 0.2 if wanted == 1 else 0.5)
-    level = TWOTONE_LEVELS["high"]
+    level = levels["high"]
     iip3 = intercept.worst([intercept.third_order(level, high[20e6], high[15e6]),
                             intercept.third_order(level, high[25e6], high[30e6])])
     floor = quiet[5e6] + FLOOR_MARGIN_DB
-    im2_slope = intercept.slope(levels, [low[5e6], high[5e6]])
+    im2_slope = intercept.slope(inputs, [low[5e6], high[5e6]])
     resolved = min(high[5e6], low[5e6]) >= floor and abs(im2_slope - 2) <= 0.5
     if resolved:
         product = high[5e6]
     else:
-        # A 5 MHz line near the no-RF run, or one that does not rise 2 dB/dB, is not a clean IM2 product, so
+        # A 5 MHz line near the no-RF window, or one that does not rise 2 dB/dB, is not a clean IM2 product, so
         # the figure becomes a bound: the line and the floor together stand for the largest product it can hide.
         product = float(spectrum.db(10 ** (high[5e6] / 20) + 10 ** (floor / 20)))
     fundamental = 0.5 * (high[20e6] + high[25e6])
@@ -88,6 +94,7 @@ def twotone(folder):
         "im2_above_floor_db": float(high[5e6] - quiet[5e6]),
         "im2_slope": im2_slope,
         "fundamental_dbv": fundamental,
+        "tone_dbm": level,
     }
 
 

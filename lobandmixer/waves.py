@@ -19,9 +19,11 @@ def read(path, names, sweep="time"):
         wanted = ([sweep] if sweep else []) + list(names)
         traces = {}
         for name in wanted:
-            if name.lower() not in found:
+            # ngspice writes a vector made by let as v(name) or i(name) where it knows its unit
+            stored = next((one for one in (name.lower(), f"v({name.lower()})", f"i({name.lower()})") if one in found), None)
+            if stored is None:
                 raise BenchError(f"{path} has no trace {name}; it has {', '.join(found.values())}")
-            values = np.asarray(raw.get_trace(found[name.lower()]).get_wave(0))
+            values = np.asarray(raw.get_trace(found[stored]).get_wave(0))
             traces[name] = np.real(values) if sweep != "frequency" or name == sweep else values
     except BenchError:
         raise

@@ -87,3 +87,15 @@ def test_compression_point():
 def test_compression_never_reached_fails(gains):
     with pytest.raises(BenchError):
         intercept.compression_point([-20, -18, -16], gains)
+
+
+def test_harmonics_of_a_known_cubic():
+    from lobandmixer import post
+    time = np.arange(0, 251e-9, 10e-12)
+    amplitude, square, cubic = 0.1, 0.02, -0.3
+    wave = amplitude * np.cos(2 * np.pi * 900e6 * time)
+    output = wave + square * wave ** 2 + cubic * wave ** 3
+    second, third = post.harmonics(time, output)
+    fundamental = amplitude + 3 / 4 * cubic * amplitude ** 3
+    assert second == pytest.approx(20 * np.log10(square * amplitude ** 2 / 2 / fundamental), abs=0.05)
+    assert third == pytest.approx(20 * np.log10(abs(cubic) * amplitude ** 3 / 4 / fundamental), abs=0.05)

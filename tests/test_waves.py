@@ -64,3 +64,54 @@ def test_missing_trace_fails(raw):
 def test_power_round_trip():
     assert waves.dbm(waves.emf(-30)) == pytest.approx(-30)
     assert waves.emf(-30) == pytest.approx(0.02828, rel=1e-3)
+
+
+NOISE_DECK = """noise shares for the reader's tests
+vin in 0 dc 0 ac 1
+rtop in out 1k
+rbottom out 0 1k
+.control
+set num_threads=1
+noise v(out) vin lin 1 1e6 1e6 1
+write noise.raw all
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def noise_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise")
+    (folder / "noise.sp").write_text(NOISE_DECK)
+    subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, check=True, capture_output=True, env=os.environ | {"HOME": str(folder)})
+    return folder / "noise.raw"
+
+
+def test_real_reader_gives_each_resistor_its_share(noise_raw):
+    from lobandmixer import post
+    shares = post._noise_densities(noise_raw, 1e6)
+    thermal = 4 * 1.380649e-23 * 300.15 * 1e3 / 4
+    assert shares["rtop"] == pytest.approx(thermal, rel=1e-3)
+    assert shares["rbottom"] == pytest.approx(thermal, rel=1e-3)
+    assert set(shares) == {"rtop", "rbottom"}
+
+
+def test_real_reader_fails_on_a_truncated_file(noise_raw, tmp_path):
+    cut = tmp_path / "cut.raw"
+    data = noise_raw.read_bytes()
+    cut.write_bytes(data[:-8])
+    with pytest.raises(BenchError):
+        waves.read_real(cut)
+
+
+def test_real_reader_fails_on_text(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ta\tv\n")
+    with pytest.raises(BenchError):
+        waves.read_real(garbled)
+
+
+def test_noise_at_another_frequency_fails(noise_raw):
+    from lobandmixer import post
+    with pytest.raises(BenchError):
+        post._noise_densities(noise_raw, 2e6)

@@ -1,0 +1,101 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import stability, waves
+from .waves import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+RAMP_END = 1e-6
+STEP = 4e-6
+
+# cell, the device whose gate is moved to probe_gate, the net it leaves (the amplifier's side)
+LOOPS = {
+    "gm": ("lbm_gm", "xmreplica", "gate_bias", ["diode_ua"]),
+    "lobuf": ("lbm_lobuf", "xm34", "amp_out", ["vbq_v", "sp_v"]),
+}
+
+
+def probe_cell(netlist, cell, device, net):
+    """The cell renamed CELL_probe, with net and probe_gate as two more ports in front, and the device's gate
+    moved from net to probe_gate, so that a bench can open the loop there."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends\b", netlist)
+    if not found:
+        raise BenchError(f"the netlist has no .subckt {cell}")
+    body, moved = [], 0
+    for line in found[2].split("\n"):
+        words = line.split()
+        if words and words[0].lower() == device:
+            if len(words) < 5 or words[2].lower() != net:
+                raise BenchError(f"the gate of {device} is not on {net}: {line}")
+            words[2] = "probe_gate"
+            line, moved = " ".join(words), moved + 1
+        body.append(line)
+    if moved != 1:
+        raise BenchError(f"{cell} has {moved} devices named {device}, not one")
+    return f".subckt {cell}_probe {net} probe_gate {found[1].strip()}\n" + "\n".join(body) + ".ends\n"
+
+
+def _settled(time, values, start, stop, band):
+    """How long after start the wave last stood outside a band around its value at stop."""
+    final = np.interp(stop, time, values)
+    inside = (time >= start) & (time <= stop)
+    outside = np.nonzero(np.abs(values[inside] - final) > band)[0]
+    return (time[inside][outside[-1]] - start) if len(outside) else 0.0
+
+
+def figures(folder, extra=()):
+    """Tian's loop gain, and the ramp's end against the operating point of the probe copy, whose supply is
+    steady (an .op after the ramp would take the supply at t = 0)."""
+    ramp = waves.read(folder / "loop_startup.raw", ["watched"])
+    point = waves.read(folder / "loop_op.raw", ["watched_op", *extra], sweep=None)
+    loop = waves.read(folder / "loop_ac.raw", ["loop"], sweep="frequency")
+    time, watched = ramp["time"], ramp["watched"]
+    margin, crossing = stability.phase_margin(loop["frequency"], loop["loop"])
+    final = np.interp(STEP - 1e-9, time, watched)
+    after_ramp = (time >= RAMP_END) & (time < STEP)
+    return {
+        "pm_deg": margin,
+        "unity_mhz": crossing / 1e6,
+        "startup_error_mv": abs(final - point["watched_op"][0]) * 1e3,
+        "startup_overshoot_mv": max(0.0, (watched[after_ramp].max() - final) * 1e3),
+        "startup_settle_us": _settled(time, watched, 0.0, STEP - 1e-9, 1e-3) * 1e6,
+        "supply_step_settle_ns": _settled(time, watched, STEP, time[-1], 1e-3) * 1e9,
+    } | {name: float(point[name][0]) for name in extra}
+
+
+def run(name):
+    cell, device, net, extra = LOOPS[name]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    (folder / "probe.spice").write_text(probe_cell(netlist.read_text(), cell, device, net))
+    body = (ROOT / f"benches/{name}_loop.sp").read_text().split("\n", 1)[1]
+    deck = folder / "loop.sp"
+    deck.write_text(f"* {cell} loop\n.include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n.include probe.spice\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "loop.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
+    if done.returncode or errors:
+        raise BenchError(f"ngspice failed (exit {done.returncode}): {errors[:2]}; see {folder / 'loop.log'}")
+    return figures(folder, extra)
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in LOOPS:
+        print(f"usage: python3 -m lobandmixer.loop {{{','.join(LOOPS)}}}", file=sys.stderr)
+        return 2
+    try:
+        for name, value in run(argv[0]).items():
+            print(f"{name} = {value:.6g}")
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

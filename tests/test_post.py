@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from lobandmixer import post, waves
+from lobandmixer.waves import BenchError
+
+from rawfile import write
+
+
+def _time(stop):
+    return np.arange(0, stop + 1e-12, 10e-12)
+
+
+def _lo(time, period=1 / 880e6):
+    return 0.6 + 0.6 * np.tanh(8 * np.sin(2 * np.pi * time / period))
+
+
+def _amplitude(time, level):
+    emf = waves.emf(level)
+    return np.where(time < 500e-9, emf, np.where(time < 800e-9, emf / np.sqrt(2), 0.0))
+
+
+def _twotone_case(folder, gain, square, cubic, level=-20.0, period=1 / 880e6):
+    time = _time(1100e-9)
+    amplitude = _amplitude(time, level)
+    tones = amplitude * (np.cos(2 * np.pi * 20e6 * time) + np.cos(2 * np.pi * 25e6 * time + 0.3))
+    output = gain * tones + square * tones ** 2 + cubic * tones ** 3 + 1e-3
+    zero = np.zeros_like(time)
+    write(folder / "twotone.raw", {"time": time, "v(rfp)": zero, "v(rfn)": zero, "v(ifp)": output / 2, "v(ifn)": -output / 2,
+                                   "v(lo)": _lo(time, period), "v(amplitude)": amplitude})
+
+
+def test_twotone_gives_the_intercepts_of_a_known_polynomial(tmp_path):
+    gain, square, cubic = 2.0, 0.02, -0.5
+    _twotone_case(tmp_path, gain, square, cubic)
+    figures = post.twotone(tmp_path)
+    assert figures["tone_dbm"] == pytest.approx(-20, abs=1e-6)
+    assert figures["iip3_dbm"] == pytest.approx(waves.dbm(np.sqrt(4 / 3 * gain / abs(cubic))), abs=0.1)
+    assert figures["iip2_resolved"] == 1
+    assert figures["iip2_dbm"] == pytest.approx(waves.dbm(gain / square), abs=0.1)
+
+
+def test_twotone_with_no_second_order_gives_a_bound(tmp_path):
+    _twotone_case(tmp_path, 2.0, 0.0, -0.5)
+    figures = post.twotone(tmp_path)
+    assert figures["iip2_resolved"] == 0
+    assert figures["iip2_dbm"] > 100
+
+
+def test_twotone_with_a_typed_lo_period_fails(tmp_path):
+    _twotone_case(tmp_path, 2.0, 0.02, -0.5, period=1.1364e-9)
+    with pytest.raises(BenchError):
+        post.twotone(tmp_path)
+
+
+def test_conversion_gain_purity_and_power(tmp_path):
+    time = _time(500e-9)
+    rf = 0.01 * np.sin(2 * np.pi * 900e6 * time)
+    output = 0.03 * np.sin(2 * np.pi * 20e6 * time) + 0.0003 * np.sin(2 * np.pi * 60e6 * time)
+    write(tmp_path / "conversion.raw", {"time": time, "v(rfp)": rf / 2, "v(rfn)": -rf / 2, "v(ifp)": 0.45 + output / 2,
+                                        "v(ifn)": 0.45 - output / 2, "v(lo)": _lo(time), "i(vsupply)": np.full_like(time, -4e-3),
+                                        "v(vdd)": np.full_like(time, 1.2)})
+    figures = post.conversion(tmp_path)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(3), abs=0.01)
+    assert figures["if_purity_db"] == pytest.approx(40, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(4.8, rel=1e-6)
+    assert figures["if_common_mode_v"] == pytest.approx(0.45)
+
+
+def test_compression_point_of_a_known_cubic(tmp_path):
+    time = _time(300e-9 + 13 * 50e-9)
+    levels = -26 + 2 * np.clip(np.floor((time - 300e-9) / 50e-9), 0, 12)
+    amplitude = np.array([waves.emf(level) for level in levels])
+    carrier = amplitude * np.cos(2 * np.pi * 20e6 * time)
+    gain, cubic = 1.0, -1.0
+    output = gain * carrier + cubic * carrier ** 3
+    write(tmp_path / "compression.raw", {"time": time, "v(rfp)": 0 * time, "v(rfn)": 0 * time, "v(ifp)": output / 2,
+                                         "v(ifn)": -output / 2, "v(lo)": _lo(time), "v(amplitude)": amplitude})
+    # The gain falls 1 dB where 3/4 * a3 * A^2 takes 10.9 % off it.
+    known = waves.dbm(np.sqrt(0.109 * 4 / 3 * gain / abs(cubic)))
+    assert post.compression(tmp_path)["icp1db_dbm"] == pytest.approx(known, abs=0.3)
