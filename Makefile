@@ -50,12 +50,15 @@ budget: setup netlist
 	$(sim) budget $(conditions) $(view)
 
 # Block benches from the design of each cell, on the netlisted schematics: make block BENCH=lbm_gm CORNER=ss
+# PASSIVES=bcs or wcs puts the resistors and capacitors at the other end from the transistors.
+block_folder = build/blocks/$(BENCH)/$(corner_name)$(if $(VDD),-vdd$(VDD))$(if $(TEMP),-temp$(TEMP))$(if $(PASSIVES),-$(PASSIVES))
+
 block: setup netlist
 	@test -f benches/blocks/$(BENCH).sp || { echo "no benches/blocks/$(BENCH).sp"; exit 1; }
-	@rm -rf build/blocks/$(BENCH)/$(corner_name) && mkdir -p build/blocks/$(BENCH)/$(corner_name)
-	$(PYTHON) tools/header.py $(corner_name) $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)) > build/blocks/$(BENCH)/$(corner_name)/header.spice
-	cp build/netlist/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$(BENCH)/$(corner_name)/
-	cd build/blocks/$(BENCH)/$(corner_name) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/blocks/$(BENCH).sp > run.log 2>&1; \
+	@rm -rf $(block_folder) && mkdir -p $(block_folder)
+	$(PYTHON) tools/header.py $(corner_name) $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)) $(if $(PASSIVES),res=$(PASSIVES) cap=$(PASSIVES)) > $(block_folder)/header.spice
+	cp build/netlist/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(block_folder)/
+	cd $(block_folder) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/blocks/$(BENCH).sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ += ' run.log; exit $$status
 
 test: setup

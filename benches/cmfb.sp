@@ -4,7 +4,8 @@ lobandmixer common-mode loop margin at frozen LO states, and a step with the LO 
 .include frozen.spice
 
 * LO RUNNING
-* The same cells with the LO on; a 20 uA step into vtrim at 250 ns shows the loop's damping.
+* The same cells with the LO on. At 200 ns the bench draws 2.5 uA more from the load's bias input, which raises
+* the common-mode target by 5 %: the common mode's step response shows the loop's damping.
 irunning vdd running_iref 50u
 xrunning_gm vdd 0 running_rfp running_rfn running_dp running_dn running_ib_gm lbm_gm
 xrunning_mirror vdd 0 running_dp running_dn running_sp running_sn running_trim running_ib_mirror lbm_mirror
@@ -21,7 +22,7 @@ rrunning_loadp running_ifp running_ifmid 1k
 rrunning_loadn running_ifn running_ifmid 1k
 crunning_loadp running_ifp 0 1p
 crunning_loadn running_ifn 0 1p
-irunning_step running_trim 0 pulse(0 20u 250n 1n 1n 1 2)
+irunning_step running_ib_load 0 pulse(0 2.5u 200n 1n 1n 1 2)
 
 .control
 set num_threads=1
@@ -46,6 +47,6 @@ foreach state 1 0 -1
   write cmfb_state{$state}.raw loop
 end
 alter vprobe ac=0
-tran 10p 400n 0 10p
+tran 10p 300n 0 10p
 write cmfb_running.raw v(running_ifp) v(running_ifn) v(xrunning_load.tgt) v(running_trim) v(running_lo)
 .endc

@@ -22,15 +22,17 @@ column names the run or test that covers each row and says where that run is sti
      - blocks conv_gain
      - Headroom re-split: RS about 130 ohm (0.09 V), M1 keeps 0.2 V, the diode gets 0.79 V and about
        0.2 V of overdrive, so M3 is 12/0.13 um and M4 three copies of it. Long-L bleed.
-     - ``make budget`` prints the 900 MHz current gain factor by factor; conversion at fast_hot
-       (schematic now, extracted once the core is drawn).
+     - ``make budget`` prints the 900 MHz current gain factor by factor (mirror 2.36 to 2.54 of 3 over
+       the corners); conversion at every corner, 4.8 to 5.7 dB on the schematic. The extracted run is still
+       to come.
    * - 2
      - Gain losses missing from the budget: M4's output resistance against the quad, the input
        coupling divider, a short-L bleed beside 1/gm3.
      - risks conv_gain
      - Every loss budgeted per corner; the power reserve goes into folded current before gain is
        traded against compression.
-     - ``make budget``; conversion at every corner.
+     - ``make budget``; conversion at every corner. The budget bench shows M4's output resistance against
+       the IF load as the largest loss (about 0.88).
    * - 3
      - The IF common mode is 0.49 V at slow_cold, below the input range of either pair type at
        L = 0.13 um.
@@ -38,14 +40,14 @@ column names the run or test that covers each row and says where that run is sti
      - Sense and target shifted toward vdd by matched rppd dividers to about 0.75 V; NMOS pair near
        L = 0.5 um.
      - cmfb bench at every corner; the block bench of lbm_load at slow_cold with wcs and bcs
-       passives and at 1.32 V, printing the tail's drain voltage.
+       passives and at 1.32 V, printing the tail's drain voltage (doc/crossings.rst).
    * - 4
      - CMFB margin at slow_cold: unity gain rises to 60 MHz while the IF common-mode pole falls to
        125 to 160 MHz, leaving 50 to 57 degrees.
      - risks cmfb_pm
      - Unity gain 25 to 30 MHz at tt and at most 35 MHz at slow_cold with a MIM cap on vtrim;
        sense resistors bypassed by MIM caps.
-     - cmfb bench at slow_cold and fast_hot.
+     - cmfb bench at every corner: 77.2 to 77.6 deg, unity gain 20 to 29 MHz.
    * - 5
      - The quad gates are AC-coupled, so .op and .ac see every gate at vbq whatever the LO state. A
        single injection at vtrim reads a margin that depends on where the cap is drawn, and a
@@ -54,7 +56,7 @@ column names the run or test that covers each row and says where that run is sti
      - Tian's two-injection probe at vtrim; frozen LO states set by the bench through the quad gate
        nets gp and gn, which are ports of lbm_quad; a common-mode step with the LO running as the
        cross-check; the same frozen states for .noise.
-     - cmfb bench (worst state and step overshoot); noise bench.
+     - cmfb bench (worst state, and a target step overshooting 0.2 to 0.5 %); noise bench.
    * - 6
      - At the IIP2 limit the 5 MHz line is about 50 uV beside millivolts of DC per mismatch sample,
        and charged coupling caps leave a slow tail. Either leaks into the first bin.
@@ -79,7 +81,8 @@ column names the run or test that covers each row and says where that run is sti
      - risks cmfb_cm
      - Replica branch with its own scaled diode and bleed, so its drain sits where M1's does; trim
        range at least +-120 uA per side, its current printed.
-     - cmfb bench at every corner (trim current); the review's crossings are still to run.
+     - cmfb bench at every corner: trim current 69 to 162 uA per side; lbm_load's block bench at the
+       crossings: 51 to 151 uA (doc/crossings.rst).
    * - 9
      - The model's linear gain fitted on schematic blocks misses the extracted core by 0.23 to
        0.6 dB per 10 % of diode-node capacitance.
@@ -92,16 +95,18 @@ column names the run or test that covers each row and says where that run is sti
      - risks landing
      - Compression stepped every 50 ns in one run; faults aimed at rows of one short run; bench
        CPU times recorded in the README.
-     - ``signoff run`` in CI with per-bench times; the run pinned to 2 cores is still to come.
+     - ``signoff run`` with per-bench times in the README (25.5 minutes on 8 cores); the run pinned to
+       2 cores is still to come.
    * - 11
      - The LO buffer draws about 0.9 mA, not 0.5 mA, and the bias about 0.28 mA.
      - minor
      - Budget corrected to about 4.3 mW.
-     - power_mw in the conversion bench.
+     - power_mw in the conversion bench: 4.67 mW at tt; lbm_lobuf alone draws 0.68 to 0.87 mA.
    * - 12
      - The transconductor's replica cannot be diode-connected at slow_cold, so its bias needs a
        feedback amplifier whose stability and start-up nothing checked.
      - risks every row
      - The sensing amplifier and its compensation are defined in lbm_gm.
-     - Block bench ``lbm_gm_loop``: phase margin with the real gate-bias load and a supply and
-       iref ramp at three corners.
+     - Bench ``gm_loop`` in every signoff run: phase margin 101 to 110 deg with the real gate-bias load,
+       and a supply and iref ramp from zero at three corners (rows gm_loop_pm and gm_startup). The LO
+       buffer's vbq replica loop has the same bench (lobuf_loop).

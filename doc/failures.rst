@@ -33,8 +33,29 @@ lbm_load
 - **CMFB offset.** A 2/0.5 um pair gave about 10 mV rms of IF common-mode offset over 12 mismatch samples. A
   4/1 um pair gives 5.7 mV rms over 24 samples at tt.
 
+lbm_lobuf
+---------
+
+- **Gate swing too large (1.06 V).** The first 1.1 pF coupling caps assumed 0.35 pF per gate net, but the
+  quad's large-signal gate capacitance is only about 0.14 pF. Caps of 0.43 pF give 0.82 to 0.97 V over the
+  corners and less supply current (block bench ``lbm_lobuf``).
+- **Skew of 6 to 8 ps at slow_cold.** A transmission-gate splitter slows at low supply and cold, so the two
+  paths drifted apart. The chain now splits straight from lo with inverters only (three stages against two,
+  the shorter path at half size) and keepers at the driver outputs: skew 0.3 to 1.3 ps.
+- **Skew at the gates differed from skew at the drivers.** The quad's nonlinear gate capacitance moves each
+  gate's 50 % point, so the chain was tuned on the gates themselves.
+- **vbq moved 28 mV under mismatch.** The reference current came from a short-L PMOS mirror in weak
+  inversion. A long-L bias diode and L = 2 um NMOS sinks in strong inversion bring it to 10 mV (one sigma,
+  30 seeds at tt).
+- **Replica loop railed with vbq at 0.65 V.** The M4 replica's bias diode was fed by a PMOS source instead of
+  a sink; it is now an NMOS sink.
+
 Benches
 -------
+
+- **Two-tone CPU time.** Three transients of 500 ns took 9.7 minutes of one core for each two-tone run, so
+  the 16 mismatch samples alone came to over two CPU hours. One run of 1.1 us now steps the level at 500 ns
+  and turns the RF off at 800 ns, at instants where both tones pass zero, and reads three windows.
 
 - **State names in ngspice loops.** ``if $position eq on`` compares vectors, not strings, so the cmfb bench
   ran every state as the pair on. The loop now runs over the numbers 1, 0 and -1.

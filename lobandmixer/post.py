@@ -122,8 +122,8 @@ def compression(folder):
 
 
 STATES = {"on": "state1", "crossing": "state0", "off": "state-1"}
-CMFB_STEP = 250e-9
-CMFB_SETTLE = 150e-9
+CMFB_STEP = 200e-9
+CMFB_SETTLE = 100e-9
 
 
 def cmfb(folder):

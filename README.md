@@ -23,7 +23,50 @@ no branch stacks more than two transistors.
  iref ── lbm_bias ── 50 uA to every block
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from `signoff run signoff/lobandmixer.toml` on the schematics with estimated wire
+loads (no layout is drawn yet), at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
+passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), except the cmfb figures, which come from
+`signoff sim ... cmfb` at the three corners after its step was moved to the common-mode target. The rows
+marked own are the project's, not the specification's.
+
+| row | limit | worst (corner) | range | bench | status |
+|---|---|---|---|---|---|
+| function_tt, IF purity at typical | at least 30 dB | 77.3 dB (tt) | | conversion | met |
+| function, IF purity | at least 30 dB | 72.5 dB (slow_cold) | 72.5 to 84.1 dB | conversion | met |
+| conv_gain | 3 to 12 dB | 4.82 dB (slow_cold) | 4.82 to 5.68 dB | conversion | met on the schematic |
+| iip3 | at least -5 dBm | +1.50 dBm (slow_cold) | +1.50 to +3.86 dBm | twotone | met on the schematic |
+| icp1db | at least -16 dBm | -7.95 dBm (slow_cold) | -7.95 to -5.90 dBm | compression | met on the schematic |
+| iip2, 16 mismatch samples at tt | at least +25 dBm | +52.6 dBm (sample 13) | +52.6 to +73.7 dBm | twotone | met |
+| cmfb_pm | at least 55 deg | 77.2 deg (tt) | 77.2 to 77.6 deg | cmfb | met |
+| cmfb_cm | at most 50 mV | 2.95 mV (tt) | 2.05 to 2.95 mV | cmfb | met |
+| power | at most 8 mW | 4.67 mW (tt) | | conversion | met |
+| model_gain | at most 0.5 dB | | | model | not built yet |
+| nf_ssb, stretch | at most 15 dB | 24.0 dB (slow_cold), an estimate | 23.8 to 24.0 dB | noise | missed |
+| iip3_stretch | at least 0 dBm | +1.50 dBm (slow_cold) | | twotone | met |
+| gm_loop_pm, own | at least 60 deg | 101.2 deg (fast_hot) | 101.2 to 110.4 deg | gm_loop | met |
+| gm_startup, own | at most 1 mV | below 1 uV | | gm_loop | met |
+| lobuf_loop_pm, own | at least 60 deg | 86.4 deg (tt) | 86.4 to 88.5 deg | lobuf_loop | met |
+| lobuf_startup, own | at most 1 mV | below 1 uV | | lobuf_loop | met |
+
+The specification holds conv_gain, iip3 and icp1db to the extracted core, which is not drawn yet, so they are
+met only on the schematic. The trim current of the CMFB stays between 69 and 162 uA per side of its 0 to
+250 uA range (cmfb, three corners). `signoff/pending` lists all that is open.
+
+## Bench CPU time
+
+Each figure is the time of one run on one core while eight ran at once, from the same `signoff run`. The
+whole run took 25.5 minutes on 8 cores.
+
+| bench | runs | time of one run |
+|---|---|---|
+| conversion | 3 | 150 to 185 s |
+| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 370 to 470 s |
+| compression (13 levels of 50 ns) | 3 | 300 to 370 s |
+| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 240 to 280 s |
+| noise | 3 | 3 s |
+| gm_loop, lobuf_loop | 3 each | 6 s, 12 s |
 
 ## Set-up
 
@@ -59,6 +102,7 @@ On a fresh machine two commands do all the set-up:
 | `make noise` | the noise figure estimate |
 | `make mc` | IIP2 over 16 fixed-seed mismatch samples at tt |
 | `make budget` | each block's share of gain, harmonics and noise, LO frozen with the pair on |
+| `make block BENCH=lbm_gm CORNER=ss PASSIVES=bcs` | a block bench from benches/blocks, outside signoff |
 | `make test` | pytest |
 | `make check` | pytest, then `signoff run` |
 
@@ -75,7 +119,8 @@ core is drawn and the model exists; `signoff/pending` lists them.
 | lobandmixer/ | the spectrum, intercept, stability and noise code run as the benches' post scripts |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest for the Python package |
-| doc/ | design review, design failures |
+| tools/ | the corner header for block benches, and the script that writes lbm_lobuf.sch from its device table |
+| doc/ | design review, design failures, attempts at unmet rows, runs at the corners' crossings |
 
 The raw files of ngspice are read with spicelib, which fails on a truncated file as the benches need. The
 noise runs name several parts of one OSDI device alike, which spicelib refuses, so those real-valued files are
