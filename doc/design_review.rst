@@ -95,7 +95,7 @@ column names the run or test that covers each row and says where that run is sti
      - risks landing
      - Compression stepped every 50 ns in one run; faults aimed at rows of one short run; bench
        CPU times recorded in the README.
-     - ``signoff run`` with per-bench times in the README (25.5 minutes on 8 cores); the run pinned to
+     - ``signoff run`` with per-bench times in the README (about 26 minutes on 8 cores); the run pinned to
        2 cores is still to come.
    * - 11
      - The LO buffer draws about 0.9 mA, not 0.5 mA, and the bias about 0.28 mA.

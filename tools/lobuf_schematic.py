@@ -36,20 +36,19 @@ def mos(kind, name, x, y, w, l, ng, d, g, s, b, note):
     text(x + 170, y - 20, note)
 
 
-def rppd(name, x, y, w, l, a, c, note):
-    lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 "
-                 f"{{name={name} w={w} l={l} model=rppd body=vss spiceprefix=X b=0 m=1}}")
-    label(x, y - 30, a)
-    label(x, y + 30, c)
+def passive(symbol, attributes, x, y, top, bottom, note):
+    lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{attributes}}}")
+    label(x, y - 30, top)
+    label(x, y + 30, bottom)
     text(x + 170, y - 20, note)
+
+
+def rppd(name, x, y, w, l, a, c, note):
+    passive("rppd", f"name={name} w={w} l={l} model=rppd body=vss spiceprefix=X b=0 m=1", x, y, a, c, note)
 
 
 def cmim(name, x, y, w, l, plus, minus, note):
-    lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
-                 f"{{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}")
-    label(x, y - 30, plus)
-    label(x, y + 30, minus)
-    text(x + 170, y - 20, note)
+    passive("cap_cmim", f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X", x, y, plus, minus, note)
 
 
 text(0, -520, "Written by tools/lobuf_schematic.py from its device table; edit the table, not this file.")

@@ -25,10 +25,9 @@ no branch stacks more than two transistors.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lobandmixer.toml` on the schematics with estimated wire
-loads (no layout is drawn yet), at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
-passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), except the cmfb figures, which come from
-`signoff sim ... cmfb` at the three corners after its step was moved to the common-mode target. The rows
+Every figure below comes from `signoff run signoff/lobandmixer.toml`, as `.ci/run` runs it on a clean
+clone, on the schematics with estimated wire loads (no layout is drawn yet), at the corners tt (tt, 1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The rows
 marked own are the project's, not the specification's.
 
 | row | limit | worst (corner) | range | bench | status |
@@ -56,17 +55,17 @@ met only on the schematic. The trim current of the CMFB stays between 69 and 162
 
 ## Bench CPU time
 
-Each figure is the time of one run on one core while eight ran at once, from the same `signoff run`. The
-whole run took 25.5 minutes on 8 cores.
+Each figure is the time of one run on one core while eight ran at once, from the `signoff run` of `.ci/run`
+on a clean clone. That run took 26 minutes on 8 cores.
 
 | bench | runs | time of one run |
 |---|---|---|
-| conversion | 3 | 150 to 185 s |
-| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 370 to 470 s |
-| compression (13 levels of 50 ns) | 3 | 300 to 370 s |
-| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 240 to 280 s |
-| noise | 3 | 3 s |
-| gm_loop, lobuf_loop | 3 each | 6 s, 12 s |
+| conversion | 3 | 200 to 220 s |
+| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 400 to 520 s |
+| compression (13 levels of 50 ns) | 3 | 360 to 430 s |
+| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 210 to 250 s |
+| noise | 3 | 2 to 5 s |
+| gm_loop, lobuf_loop | 3 each | 5 to 7 s, 10 to 11 s |
 
 ## Set-up
 
