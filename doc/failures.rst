@@ -31,7 +31,7 @@ lbm_load
 - **CMFB pair at its saturation voltage at slow_cold.** With a shift ratio of 0.5 the output-side device had
   0.183 V against 0.164 V. A ratio of 0.43 and a tail twice as wide fixed it.
 - **CMFB offset.** A 2/0.5 um pair gave about 10 mV rms of IF common-mode offset over 12 mismatch samples. A
-  4/1 um pair gives 5.7 mV rms over 24 samples at tt.
+  4/1 um pair gives 5.7 mV rms over 24 samples at tt (block bench ``lbm_load``, schematic).
 
 lbm_lobuf
 ---------

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import stability, waves
+from . import post, stability, waves
 from .waves import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,13 +88,7 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in LOOPS:
         print(f"usage: python3 -m lobandmixer.loop {{{','.join(LOOPS)}}}", file=sys.stderr)
         return 2
-    try:
-        for name, value in run(argv[0]).items():
-            print(f"{name} = {value:.6g}")
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.report(lambda: run(argv[0]))
 
 
 if __name__ == "__main__":

@@ -185,7 +185,9 @@ def noise(folder):
     current = abs(waves.read(folder / "noise_on_current.raw", ["rf_current"], sweep="frequency")["rf_current"][0])
     impedance = abs(waves.read(folder / "noise_crossing_impedance.raw", ["if_impedance"], sweep="frequency")["if_impedance"][0])
     conversion = 2 / np.pi * current * impedance / 2
-    source_at_input = 4 * 1.380649e-23 * (273.15 + float(os.environ.get("SIGNOFF_TEMP", 27))) * 100
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise BenchError("SIGNOFF_TEMP is not set, so the source's noise temperature is unknown")
+    source_at_input = 4 * 1.380649e-23 * (273.15 + float(os.environ["SIGNOFF_TEMP"])) * 100
     factor = 2 * ahead / source + after / (conversion ** 2 * source_at_input)
     return {"nf_ssb_db": float(10 * np.log10(factor)), "front_factor_db": float(10 * np.log10(ahead / source)),
             "conversion_gain_db": float(20 * np.log10(conversion)), "estimate": 1}
@@ -233,18 +235,23 @@ BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compress
            "budget": budget}
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m lobandmixer.post {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
+def report(make):
+    """Print the figures that make() returns as name = value; a BenchError is printed and exits 1."""
     try:
-        figures = BENCHES[argv[0]](_folder())
+        figures = make()
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m lobandmixer.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    return report(lambda: BENCHES[argv[0]](_folder()))
 
 
 if __name__ == "__main__":
