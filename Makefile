@@ -2,9 +2,13 @@ CONFIG := signoff/lobandmixer.toml
 CORNER ?= tt
 VDD ?=
 TEMP ?=
-VIEW ?= schematic
+VIEW ?= extracted
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/lbm_core.gds
+EXTRACTED := build/extracted/lbm_core.spice
+MERGED := build/extracted/lbm_core_merged.spice
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -12,10 +16,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # CORNER takes the process (tt, ss, ff) or a corner's name; VDD and TEMP move it off its own.
 corner_name = $(or $(filter tt slow_cold fast_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot),$(error CORNER=$(CORNER) is none of tt ss ff slow_cold fast_hot))
 conditions = --corner $(corner_name) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
-view = $(if $(filter schematic,$(VIEW)),--schematic,$(error VIEW=$(VIEW): the core has no layout yet, so only VIEW=schematic can run))
+view = $(if $(filter schematic,$(VIEW)),--schematic,$(if $(filter extracted,$(VIEW)),,$(error VIEW=$(VIEW) is neither schematic nor extracted)))
+inputs = setup netlist $(if $(filter extracted,$(VIEW)),pex)
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup netlist tran twotone cmfb noise mc budget block test check layout lvs pex model datasheet clean
+.PHONY: setup netlist symbols picture tran twotone cmfb noise mc budget block test check layout lvs pex model datasheet clean
 
 setup: build/.python
 
@@ -25,29 +30,48 @@ build/.python: requirements.txt
 
 netlist: $(NETLISTS)
 
+# The block symbols that lbm_core.sch places are xschem's own, made from each schematic's pins; xschem saves
+# the schematic again in its own order as it does so.
+symbols:
+	@mkdir -p $(HOME)/.xschem
+	cd cells && for cell in lbm_gm lbm_mirror lbm_quad; do \
+	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $$cell.sch; done
+
 # xschem exits 1 with no netlist where HOME has no .xschem.
-build/netlist/%.spice: cells/%.sch
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) -N $(notdir $@) $<
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@ holds no .subckt $*"; rm -f $@; exit 1; }
 
-tran: setup netlist
+tran: $(inputs)
 	$(sim) conversion $(conditions) $(view)
 
-twotone: setup netlist
+twotone: $(inputs)
 	$(sim) twotone compression $(conditions) $(view) --samples 0
 
-cmfb: setup netlist
+cmfb: $(inputs)
 	$(sim) cmfb $(conditions) $(view)
 
-noise: setup netlist
+noise: $(inputs)
 	$(sim) noise $(conditions) $(view)
 
-mc: setup netlist
+mc: $(inputs)
 	$(sim) twotone --corner tt --samples 16 $(view)
 
+# The budget bench meters the core's blocks, so it runs on their schematics outside the configuration.
+budget_folder = build/budget/$(corner_name)$(if $(VDD),-vdd$(VDD))$(if $(TEMP),-temp$(TEMP))
+budget_cells = lbm_gm lbm_mirror lbm_quad lbm_gmbias lbm_load lbm_lobuf lbm_bias
+
 budget: setup netlist
-	$(sim) budget $(conditions) $(view)
+	@rm -rf $(budget_folder) && mkdir -p $(budget_folder)
+	$(PYTHON) tools/header.py $(corner_name) $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)) > $(budget_folder)/header.spice
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(budget_folder)/
+	{ head -1 benches/budget.sp; echo .include header.spice; \
+	  for cell in $(budget_cells); do echo .include $(CURDIR)/build/netlist/$$cell.spice; done; \
+	  tail -n +2 benches/budget.sp | sed -e 's#^\.include \.\./#.include $(CURDIR)/#' -e 's#^\.include frozen#.include $(CURDIR)/benches/frozen#'; \
+	} > $(budget_folder)/run.sp
+	cd $(budget_folder) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	cd $(budget_folder) && PYTHONPATH=$(CURDIR) SIGNOFF_DIR=$$PWD SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' header.spice) $(PYTHON) -m lobandmixer.post budget
 
 # Block benches from the design of each cell, on the netlisted schematics: make block BENCH=lbm_gm CORNER=ss
 # PASSIVES=bcs or wcs puts the resistors and capacitors at the other end from the transistors.
@@ -64,10 +88,35 @@ block: setup netlist
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test netlist
+check: test netlist pex
+	signoff run signoff/lbm_core.toml
 	signoff run $(CONFIG)
 
-layout lvs pex model datasheet:
+# DRAWN CORE
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/lbm_core.tcl tools/extblock.py
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lbm_core.tcl < /dev/null
+	$(PYTHON) tools/extblock.py $@
+
+picture: doc/lbm_core.png
+
+doc/lbm_core.png: $(LAYOUT) tools/layout_png.py
+	klayout -zz -r tools/layout_png.py
+
+lvs: $(EXTRACTED)
+
+# An empty merged makes signoff write Magic's own netlist instead of copying the merged one.
+$(EXTRACTED): $(LAYOUT) build/netlist/lbm_core.spice signoff/lbm_core.toml
+	signoff extract signoff/lbm_core.toml lbm_core -D merged= --to $(dir $@)
+
+pex: $(MERGED)
+
+$(MERGED): $(EXTRACTED) lobandmixer/extraction.py lobandmixer/netlist.py
+	$(PYTHON) -m lobandmixer.extraction $< $@ lbm_core
+
+model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it"; exit 1
 
 clean:

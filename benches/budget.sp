@@ -2,6 +2,19 @@ lobandmixer budget: each block's share of gain, distortion and noise, LO frozen 
 .include ../spice/lbm_mixer.spice
 .include frozen.spice
 
+* METERED CORE
+* lbm_core's schematic with 0 V meters between its blocks. The deck runs outside the configuration (make budget),
+* on the schematics, and this copy stands in for the netlisted lbm_core.
+.subckt lbm_core vdd vss rfp rfn gate_bias ib_mirror vtrim gp gn ifp ifn
+xgm vss rfp rfn gm_dp gm_dn gate_bias lbm_gm
+vmeter_dp dp gm_dp 0
+vmeter_dn dn gm_dn 0
+xmirror vdd vss dp dn mirror_sp mirror_sn vtrim ib_mirror lbm_mirror
+vmeter_sp mirror_sp sp 0
+vmeter_sn mirror_sn sn 0
+xquad vdd sp sn gp gn ifp ifn lbm_quad
+.ends
+
 .control
 set num_threads=1
 
@@ -11,9 +24,9 @@ alterparam rf_ac=1
 reset
 ac lin 1 900e6 900e6
 let pins = v(frozen_rfp) - v(frozen_rfn)
-let gates = v(xfrozen_gm.gate_p) - v(xfrozen_gm.gate_n)
-let gm_current = i(vmeter_dp) - i(vmeter_dn)
-let mirror_current = i(vmeter_sp) - i(vmeter_sn)
+let gates = v(xfrozen_core.xgm.gate_p) - v(xfrozen_core.xgm.gate_n)
+let gm_current = i(v.xfrozen_core.vmeter_dp) - i(v.xfrozen_core.vmeter_dn)
+let mirror_current = i(v.xfrozen_core.vmeter_sp) - i(v.xfrozen_core.vmeter_sn)
 let quad_current = i(vmeter_ifp) - i(vmeter_ifn)
 write budget_ac.raw pins gates gm_current mirror_current quad_current
 
@@ -35,10 +48,10 @@ alterparam idrive=0
 alterparam rf_tone=0.06325
 reset
 tran 10p 250n 0 10p
-let gm_p = i(vmeter_dp)
-let gm_diff = i(vmeter_dp) - i(vmeter_dn)
-let mirror_p = i(vmeter_sp)
-let mirror_diff = i(vmeter_sp) - i(vmeter_sn)
+let gm_p = i(v.xfrozen_core.vmeter_dp)
+let gm_diff = i(v.xfrozen_core.vmeter_dp) - i(v.xfrozen_core.vmeter_dn)
+let mirror_p = i(v.xfrozen_core.vmeter_sp)
+let mirror_diff = i(v.xfrozen_core.vmeter_sp) - i(v.xfrozen_core.vmeter_sn)
 let quad_p = i(vmeter_ifp)
 let quad_diff = i(vmeter_ifp) - i(vmeter_ifn)
 write budget_tran.raw gm_p gm_diff mirror_p mirror_diff quad_p quad_diff

@@ -7,13 +7,12 @@ lobandmixer common-mode loop margin at frozen LO states, and a step with the LO 
 * The same cells with the LO on. At 200 ns the bench draws 2.5 uA more from the load's bias input, which raises
 * the common-mode target by 5 %: the common mode's step response shows the loop's damping.
 irunning vdd running_iref 50u
-xrunning_gm vdd 0 running_rfp running_rfn running_dp running_dn running_ib_gm lbm_gm
-xrunning_mirror vdd 0 running_dp running_dn running_sp running_sn running_trim running_ib_mirror lbm_mirror
-xrunning_quad vdd running_sp running_sn running_gp running_gn running_ifp running_ifn lbm_quad
+xrunning_core vdd 0 running_rfp running_rfn running_gate_bias running_ib_mirror running_trim running_gp running_gn running_ifp running_ifn lbm_core
+xrunning_gmbias vdd 0 running_gate_bias running_ib_gm lbm_gmbias
 xrunning_load vdd 0 running_ifp running_ifn running_trim running_ib_load lbm_load
 xrunning_lobuf vdd 0 running_lo running_gp running_gn running_ib_lobuf lbm_lobuf
 xrunning_bias vdd 0 running_iref running_ib_gm running_ib_mirror running_ib_load running_ib_lobuf lbm_bias
-xrunning_wires 0 running_rfp running_rfn running_dp running_dn running_sp running_sn running_gp running_gn running_ifp running_ifn running_trim lbm_wires
+xrunning_wires 0 running_gp running_gn running_ifp running_ifn running_trim running_gate_bias lbm_wires
 vrunning_lo running_losource 0 pulse(0 {vdd} 0 30p 30p {0.5/880e6-30p} {1/880e6})
 rrunning_lo running_losource running_lo 50
 rrunning_rfp running_rfp 0 50
@@ -24,6 +23,17 @@ crunning_loadp running_ifp 0 1p
 crunning_loadn running_ifn 0 1p
 irunning_step running_ib_load 0 pulse(0 2.5u 200n 1n 1n 1 2)
 
+* TRIM CURRENT
+* Copies of the trim device with the gate and drain voltages of the core's own, since the core's devices are
+* renamed in its extraction. The followers neither load nor draw current from the nets they copy.
+etrim_gate trim_copy_gate 0 trim_gate 0 1
+etrim_drain_p trim_copy_p 0 xfrozen_core.dp 0 1
+etrim_drain_n trim_copy_n 0 xfrozen_core.dn 0 1
+vtrim_meter_p trim_copy_p trim_drain_p 0
+vtrim_meter_n trim_copy_n trim_drain_n 0
+xtrim_copy_p trim_drain_p trim_copy_gate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
+xtrim_copy_n trim_drain_n trim_copy_gate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
+
 .control
 set num_threads=1
 * state 1 is the pair on, 0 the crossing, -1 the pair off
@@ -31,8 +41,8 @@ foreach state 1 0 -1
   alterparam state=$state
   reset
   op
-  let trim_p_ua = abs(@n.xfrozen_mirror.xmbt3.nsg13_lv_pmos[ids])*1e6
-  let trim_n_ua = abs(@n.xfrozen_mirror.xmbt5.nsg13_lv_pmos[ids])*1e6
+  let trim_p_ua = abs(i(vtrim_meter_p))*1e6
+  let trim_n_ua = abs(i(vtrim_meter_n))*1e6
   write cmfb_state{$state}_op.raw trim_p_ua trim_n_ua v(frozen_ifp) v(frozen_ifn) v(xfrozen_load.tgt)
   alter vprobe ac=1
   alter iprobe ac=0

@@ -1,8 +1,8 @@
 * FROZEN LO STATES
-* A bench stand-in for the periodic analyses that ngspice lacks. The leaf cells are wired as in lbm_mixer, the LO
+* A bench stand-in for the periodic analyses that ngspice lacks. The cells are wired as in lbm_mixer, the LO
 * input is held low, and the quad gates sit {swing} below (gp) and above (gn) the buffer's outputs, whose DC
 * level is vbq, so every state keeps the real vbq: state 1 is the pair on, 0 the crossing, -1 the pair off.
-* Meters (0 V sources) between the blocks read the currents that pass from one to the next.
+* Meters (0 V sources) between the core and the load read the IF currents.
 
 .param state=1
 .param swing=0.45
@@ -11,19 +11,14 @@
 
 vsupply vdd 0 {vdd}
 ifrozen vdd frozen_iref 50u
-xfrozen_gm vdd 0 frozen_rfp frozen_rfn frozen_gm_dp frozen_gm_dn frozen_ib_gm lbm_gm
-vmeter_dp frozen_dp frozen_gm_dp 0
-vmeter_dn frozen_dn frozen_gm_dn 0
-xfrozen_mirror vdd 0 frozen_dp frozen_dn frozen_mirror_sp frozen_mirror_sn trim_gate frozen_ib_mirror lbm_mirror
-vmeter_sp frozen_mirror_sp frozen_sp 0
-vmeter_sn frozen_mirror_sn frozen_sn 0
-xfrozen_quad vdd frozen_sp frozen_sn frozen_qgp frozen_qgn frozen_quad_ifp frozen_quad_ifn lbm_quad
-vmeter_ifp frozen_quad_ifp frozen_ifp 0
-vmeter_ifn frozen_quad_ifn frozen_ifn 0
+xfrozen_core vdd 0 frozen_rfp frozen_rfn frozen_gate_bias frozen_ib_mirror trim_gate frozen_qgp frozen_qgn frozen_core_ifp frozen_core_ifn lbm_core
+xfrozen_gmbias vdd 0 frozen_gate_bias frozen_ib_gm lbm_gmbias
+vmeter_ifp frozen_core_ifp frozen_ifp 0
+vmeter_ifn frozen_core_ifn frozen_ifn 0
 xfrozen_load vdd 0 frozen_ifp frozen_ifn trim_drive frozen_ib_load lbm_load
 xfrozen_lobuf vdd 0 frozen_lo frozen_gp frozen_gn frozen_ib_lobuf lbm_lobuf
 xfrozen_bias vdd 0 frozen_iref frozen_ib_gm frozen_ib_mirror frozen_ib_load frozen_ib_lobuf lbm_bias
-xfrozen_wires 0 frozen_rfp frozen_rfn frozen_dp frozen_dn frozen_sp frozen_sn frozen_qgp frozen_qgn frozen_ifp frozen_ifn trim_drive lbm_wires
+xfrozen_wires 0 frozen_qgp frozen_qgn frozen_ifp frozen_ifn trim_drive frozen_gate_bias lbm_wires
 vfrozen_gp frozen_qgp frozen_gp dc {-swing*state}
 vfrozen_gn frozen_qgn frozen_gn dc {swing*state}
 rfrozen_lo frozen_lo 0 50

@@ -1,56 +1,63 @@
-lbm_gm replica bias loop: start-up ramp, supply step and loop margin
+lbm_gmbias replica bias loop: start-up ramp, supply step and loop margin
 
 .param ibench=50u
+.param itrim=120u
+.param vgates=0.25
 
 * START-UP
-* vdd and both bench currents ramp from zero in 1 us; vdd then drops by 5 % at 4 us.
+* vdd and the bench currents ramp from zero in 1 us; vdd then drops by 5 % at 4 us.
 vsupply vdd 0 pwl 0 0 1u {vdd} 4u {vdd} 4.01u {0.95*vdd}
 ibias ibias 0 pwl 0 0 1u {ibench}
-xdut vdd 0 rfp rfn dp dn ibias lbm_gm
+xdut vdd 0 dut_gate_bias ibias lbm_gmbias
 
-* MIRROR STAND-IN
-* The diode and a 0.4 mA bleed of lbm_mirror, with meters for the diode and bleed currents.
-xdiode_p dp_diode dp_diode vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
-vdiode_p dp_diode dp 0
-xdiode_n dn_diode dn_diode vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
-vdiode_n dn_diode dn 0
-ibleed bleed_gate 0 pwl 0 0 1u {ibench}
-xbleed_diode bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1
-xbleed_p dp_bleed bleed_gate vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 m=1
-vbleed_p dp_bleed dp 0
-xbleed_n dn_bleed bleed_gate vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 m=1
-vbleed_n dn_bleed dn 0
+* CORE AS LOAD
+* The trim gate comes from a diode copy of the trim device at a mid-range current, and the quad gates sit at
+* the crossing, so the diode node and M1's drain are where the running mixer puts them.
+imirror ib_mirror 0 pwl 0 0 1u {ibench}
+itrim_bias vtrim 0 pwl 0 0 1u {itrim}
+xtrim_diode vtrim vtrim vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
+vgates gates 0 pwl 0 0 1u {vgates}
+xcore vdd 0 rfp rfn dut_gate_bias ib_mirror vtrim gates gates ifp ifn lbm_core
 rsource_p rfp 0 50
 rsource_n rfn 0 50
+rifp ifp 0 750
+rifn ifn 0 750
 
 * LOOP PROBE
-* lbm_gm_probe is lbm_gm with the replica's gate moved to probe_gate, written by lobandmixer.loop. The bias
-* resistors, coupling caps, M1/M2 and the compensation cap stay on gate_bias, the amplifier's side.
+* lbm_gmbias_probe is lbm_gmbias with the replica's gate moved to probe_gate, written by lobandmixer.loop. The
+* bias resistors, coupling caps and M1/M2 in the core and the compensation cap stay on gate_bias, the
+* amplifier's side.
 vprobe_supply probe_vdd 0 {vdd}
 iprobe_bias probe_ibias 0 {ibench}
-xprobe gate_bias probe_gate probe_vdd 0 probe_rfp probe_rfn probe_dp probe_dn probe_ibias lbm_gm_probe
+xprobe gate_bias probe_gate probe_vdd 0 probe_ibias lbm_gmbias_probe
 vprobe probe_gate gate_bias dc 0 ac 0
 iprobe 0 probe_gate dc 0 ac 0
-xprobe_diode_p probe_diode probe_diode probe_vdd probe_vdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
-vprobe_diode probe_diode probe_dp 0
-xprobe_diode_n probe_dn probe_dn probe_vdd probe_vdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
-iprobe_bleed probe_bleed_gate 0 {ibench}
-xprobe_bleed_diode probe_bleed_gate probe_bleed_gate probe_vdd probe_vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1
-xprobe_bleed_p probe_dp probe_bleed_gate probe_vdd probe_vdd sg13_lv_pmos w=96u l=0.5u ng=24 m=1
-xprobe_bleed_n probe_dn probe_bleed_gate probe_vdd probe_vdd sg13_lv_pmos w=96u l=0.5u ng=24 m=1
+iprobe_mirror probe_ib_mirror 0 {ibench}
+iprobe_trim probe_vtrim 0 {itrim}
+xprobe_trim_diode probe_vtrim probe_vtrim probe_vdd probe_vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
+vprobe_gates probe_gates 0 {vgates}
+xprobe_core probe_vdd 0 probe_rfp probe_rfn gate_bias probe_ib_mirror probe_vtrim probe_gates probe_gates probe_ifp probe_ifn lbm_core
 rprobe_source_p probe_rfp 0 50
 rprobe_source_n probe_rfn 0 50
+rprobe_ifp probe_ifp 0 750
+rprobe_ifn probe_ifn 0 750
+
+* DIODE CURRENT
+* A copy of M3 at the diode node's voltage, since the core's devices are renamed in its extraction
+ediode probe_diode_copy 0 xprobe_core.dp 0 1
+vdiode_meter probe_diode_copy probe_diode 0
+xdiode_copy probe_diode probe_diode probe_vdd probe_vdd sg13_lv_pmos w=12u l=0.13u ng=6 m=1
 
 .control
 set num_threads=1
 * uic: every node starts at 0 V, as at power-up
 tran 1n 6u uic
-let watched = v(xdut.gate_bias)
+let watched = v(dut_gate_bias)
 write loop_startup.raw watched
 * The probe's copy has steady supplies, so its operating point is where the ramp must end.
 op
 let watched_op = v(gate_bias)
-let diode_ua = 1e6*i(vprobe_diode)
+let diode_ua = -1e6*i(vdiode_meter)
 write loop_op.raw watched_op diode_ua
 alter vprobe ac=1
 alter iprobe ac=0

@@ -1,18 +1,26 @@
 lbm_lobuf vbq replica loop: start-up ramp, supply step and loop margin
 
 .param ibench=50u
+.param itrim=120u
 
 * START-UP
-* vdd and the bias current ramp from zero in 1 us with the LO held low; vdd then drops by 5 % at 4 us.
+* vdd and the bench currents ramp from zero in 1 us with the LO held low; vdd then drops by 5 % at 4 us.
 vsupply vdd 0 pwl 0 0 1u {vdd} 4u {vdd} 4.01u {0.95*vdd}
 ibias ibias 0 pwl 0 0 1u {ibench}
 rlo lo 0 50
 xdut vdd 0 lo gp gn ibias lbm_lobuf
-xquad vdd sp sn gp gn ifp ifn lbm_quad
-* M4 stand-in at about 0.6 mA per side, its gate held by the bench
-xmirror_p sp mirror_gate vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18 m=1
-xmirror_n sn mirror_gate vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18 m=1
-vmirror_gate mirror_gate 0 {vdd-0.6}
+
+* CORE AS LOAD
+* The core with its own gate bias; the trim gate comes from a diode copy of the trim device at a mid-range
+* current, so M4 sits where the running mixer puts it.
+igm ib_gm 0 pwl 0 0 1u {ibench}
+xgmbias vdd 0 gate_bias ib_gm lbm_gmbias
+imirror ib_mirror 0 pwl 0 0 1u {ibench}
+itrim_bias vtrim 0 pwl 0 0 1u {itrim}
+xtrim_diode vtrim vtrim vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
+xcore vdd 0 rfp rfn gate_bias ib_mirror vtrim gp gn ifp ifn lbm_core
+rsource_p rfp 0 50
+rsource_n rfn 0 50
 rifp ifp 0 750
 rifn ifn 0 750
 
@@ -25,10 +33,14 @@ rprobe_lo probe_lo 0 50
 xprobe amp_out probe_gate probe_vdd 0 probe_lo probe_gp probe_gn probe_ibias lbm_lobuf_probe
 vprobe probe_gate amp_out dc 0 ac 0
 iprobe 0 probe_gate dc 0 ac 0
-xprobe_quad probe_vdd probe_sp probe_sn probe_gp probe_gn probe_ifp probe_ifn lbm_quad
-xprobe_mirror_p probe_sp probe_mirror_gate probe_vdd probe_vdd sg13_lv_pmos w=36u l=0.13u ng=18 m=1
-xprobe_mirror_n probe_sn probe_mirror_gate probe_vdd probe_vdd sg13_lv_pmos w=36u l=0.13u ng=18 m=1
-vprobe_mirror_gate probe_mirror_gate 0 {vdd-0.6}
+iprobe_gm probe_ib_gm 0 {ibench}
+xprobe_gmbias probe_vdd 0 probe_gate_bias probe_ib_gm lbm_gmbias
+iprobe_mirror probe_ib_mirror 0 {ibench}
+iprobe_trim probe_vtrim 0 {itrim}
+xprobe_trim_diode probe_vtrim probe_vtrim probe_vdd probe_vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
+xprobe_core probe_vdd 0 probe_rfp probe_rfn probe_gate_bias probe_ib_mirror probe_vtrim probe_gp probe_gn probe_ifp probe_ifn lbm_core
+rprobe_source_p probe_rfp 0 50
+rprobe_source_n probe_rfn 0 50
 rprobe_ifp probe_ifp 0 750
 rprobe_ifn probe_ifn 0 750
 
@@ -42,7 +54,7 @@ write loop_startup.raw watched
 op
 let watched_op = v(xprobe.vbq)
 let vbq_v = v(xprobe.vbq)
-let sp_v = v(probe_sp)
+let sp_v = v(xprobe_core.sp)
 write loop_op.raw watched_op vbq_v sp_v
 alter vprobe ac=1
 alter iprobe ac=0

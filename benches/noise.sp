@@ -11,7 +11,7 @@ reset
 noise v(frozen_ifp, frozen_ifn) vrf lin 1 900e6 900e6 1
 write noise_on_900.raw all
 ac lin 1 900e6 900e6
-let rf_current = i(vmeter_sp) - i(vmeter_sn)
+let rf_current = i(vmeter_ifp) - i(vmeter_ifn)
 write noise_on_current.raw rf_current
 alterparam state=0
 reset

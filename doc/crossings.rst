@@ -4,13 +4,15 @@ Crossings
 The signoff corners pair slow transistors with cold, low supply and wcs passives, and fast transistors with
 hot, high supply and bcs passives. We ran each block's shortest bench once, outside CI, where those pairs
 cross: fast and hot at 1.08 V, and each process corner with the passives of the other end. Slow and cold is
-the slow_cold corner itself. Every figure below is from a schematic run of this commit's cells.
+the slow_cold corner itself. The block benches below ran on the schematics of this commit's cells, and the
+whole mixer and the replica loop on the merged extraction of the drawn core with the other blocks as
+schematics.
 
 Block benches
 -------------
 
-``make block BENCH=... CORNER=... VDD=... PASSIVES=...`` for the transconductor, its replica loop, the CMFB
-load and the LO buffer. lbm_mirror and lbm_quad have no bench of their own; the budget bench covers them with
+``make block BENCH=... CORNER=... VDD=... PASSIVES=...`` for the transconductor with its bias, the CMFB load
+and the LO buffer. lbm_mirror and lbm_quad have no bench of their own; the budget bench covers them with
 the transconductor and load around them.
 
 .. list-table::
@@ -28,10 +30,6 @@ the transconductor and load around them.
      - 0.479
      - 0.299
      - 0.700
-   * - lbm_gm_loop: phase margin (deg), start-up error (mV)
-     - 100.9, below 0.001
-     - 105.7, below 0.001
-     - 105.1, below 0.001
    * - lbm_load: worst phase margin (deg), worst CM error (mV)
      - 84.7, 4.9
      - 77.9, 5.0
@@ -49,16 +47,17 @@ the transconductor and load around them.
      - 0.195, 0.278
      - 0.543, 0.483
 
-At slow transistors with bcs passives the LO buffer's skew is 5.5 ps, just over its 5 ps budget. No row of
-the specification depends on that budget alone; IIP2 at that crossing, where the skew matters, has not been
-run.
+At slow transistors with bcs passives the LO buffer's skew is 5.5 ps, just over its 5 ps budget. We list it
+rather than mend it: IIP2, the row that the skew moves, reads +62.6 dBm there on the extracted core (twotone,
+no mismatch, the 5 MHz line resolved 70 dB above the no-RF window), against +25 dBm.
 
-Whole mixer
------------
+Whole mixer and replica loop
+----------------------------
 
-The conversion bench at the supply crossings ran through ``signoff sim --at vdd=...``. The passive crossings
-ran the deck that signoff wrote for slow_cold and fast_hot with the resistor and capacitor libraries swapped,
-and its post script on the result.
+The supply crossings ran through ``signoff sim signoff/lobandmixer.toml conversion gm_loop --corner ...
+--at vdd=... --out ...``. The passive crossings ran the decks that signoff wrote for slow_cold and fast_hot
+(conversion, twotone and the replica loop's deck) with the resistor and capacitor libraries swapped, and
+their post scripts on the results. The core is its merged extraction in every column.
 
 .. list-table::
    :header-rows: 1
@@ -68,26 +67,31 @@ and its post script on the result.
      - IF purity (dB)
      - power (mW)
      - IF common mode (V)
+     - replica loop margin (deg), diode current (uA)
    * - ff, 85 C, 1.08 V
-     - 4.60
-     - 75.8
-     - 4.13
-     - 0.430
+     - 4.33
+     - 77.7
+     - 4.08
+     - 0.431
+     - 100.9, 206
    * - ss, -40 C, 1.32 V
-     - 6.14
-     - 73.9
-     - 5.25
-     - 0.518
+     - 5.81
+     - 79.5
+     - 5.16
+     - 0.519
+     - 110.8, 211
    * - ss, -40 C, 1.08 V, bcs
-     - 5.05
-     - 74.3
-     - 3.78
-     - 0.391
+     - 4.94
+     - 71.0
+     - 3.73
+     - 0.392
+     - 105.8, 201
    * - ff, 85 C, 1.32 V, wcs
-     - 5.26
-     - 76.2
-     - 5.59
+     - 4.84
+     - 78.1
+     - 5.49
      - 0.555
+     - 105.1, 212
 
-The budget bench at the same crossings estimates 3.8 to 4.9 dB of gain, and its harmonics and noise shares
-stay within 2 dB and 3 points of the corners' own.
+At ss with bcs passives the two-tone run gives IIP3 +2.15 dBm and IIP2 +62.6 dBm. Every crossing meets every row
+that its benches print.

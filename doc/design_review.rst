@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn by reviewers who had no part in it. They worked
 concrete cases by hand at the worst corner and reported only faults they could show. The plan was
-changed as listed here, and no limit was eased. A second reading of the plan added row 12. The last
-column names the run or test that covers each row and says where that run is still to come.
+changed as listed here, and no limit was eased. A second reading of the plan added row 12, and a review
+of the drawn-core plan added rows 13 to 17. The last column names the run or test that covers each row
+and says where that run is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +111,42 @@ column names the run or test that covers each row and says where that run is sti
      - Bench ``gm_loop`` in every signoff run: phase margin 101 to 110 deg with the real gate-bias load,
        and a supply and iref ramp from zero at three corners (rows gm_loop_pm and gm_startup). The LO
        buffer's vbq replica loop has the same bench (lobuf_loop).
+   * - 13
+     - Magic extracts every finger as a device of its own, so the core's 32 MOS become about 247 and a
+       conversion runs 3.4 times slower; the two-tone runs alone would pass CI's time on two cores.
+     - breaks CI
+     - We sign off on our own extraction: Magic's C-only netlist with each device's parallel fingers
+       merged into one instance (``lobandmixer.extraction``, ``make pex``), named as lbm_core's
+       ``extracted``.
+     - pytest ``tests/test_extraction.py``; the bench CPU times on the extraction in the README.
+   * - 14
+     - Benches that reach into the core by device name (the trim current, the loop loads, the noise split,
+       the budget meters) break once the core is simulated from its extraction.
+     - breaks cmfb_pm, cmfb_cm and the loop rows
+     - cmfb reads the trim current from a bench copy of the trim device held at the core's gate and drain
+       voltages; gm_loop and lobuf_loop take lbm_core as their load; the noise post script splits the
+       noise by the nets each core device touches; the budget bench left the configuration
+       (``make budget``, on the schematics).
+     - every bench of ``signoff run`` on the extraction; pytest on the noise split by nets.
+   * - 15
+     - Magic's cap_cmim generator clamps a cap above 30 x 30 um with only a message, and a pair dummy tied
+       to vss beside a source stripe is a real device.
+     - breaks LVS
+     - Each 2 pF coupling cap is two 25.8 um units in the schematic and the layout alike. The pair is
+       drawn as 2-finger units with sources on the outer stripes, so the end dummies lie wholly on vss.
+     - LVS of lbm_core in ``signoff/lbm_core.toml``.
+   * - 16
+     - A slip planted in a core schematic changes no simulated netlist once the extraction is simulated,
+       so the planted faults could not fail the rows they name.
+     - breaks CI
+     - The circuit fault goes into lbm_gmbias, which is still simulated as a schematic, and fails the
+       replica loop's diode-current row; the layout fault goes into the Magic script. The model's fault
+       comes with the model.
+     - faults ``gmbias_inputs_swapped`` and ``substrate_ring_left_out``.
+   * - 17
+     - dp already carries about 155 fF in its devices, so the mirror pole sits near 2 GHz and wiring on dp
+       and sp costs gain at 900 MHz.
+     - risks conv_gain
+     - The core's own row holds the extraction's folded current gain at 900 MHz within 0.5 dB of the
+       schematic's worst corner; dp and dn kept short and apart.
+     - row core_gain of ``signoff/lbm_core.toml`` at three corners; conv_gain on the extraction.

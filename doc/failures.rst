@@ -50,8 +50,29 @@ lbm_lobuf
 - **Replica loop railed with vbq at 0.65 V.** The M4 replica's bias diode was fed by a PMOS source instead of
   a sink; it is now an NMOS sink.
 
+lbm_core
+--------
+
+- **dp at 78 fF of wiring.** The first drawn core put 78 fF of wiring on dp, on top of the 155 fF in its devices.
+  Narrower tracks, the dp and dn risers beside the transconductor and the bleed gates on the generator's own
+  Metal2 straps brought it to 63.6 fF (``make pex``, Magic's C-only extraction).
+- **The core's gain bench loaded the IF pins with resistors alone.** At 900 MHz the sp to ifp and ifn coupling
+  (24 fF per pair) then drove resistive IF nodes, and the folded current gain read 1.1 dB below the
+  schematic at fast_hot. The bench now loads each IF pin as the mixer does (750 ohm, the next filter's 1 kohm
+  and 1 pF), and the loss is 0.55 dB (core_gain bench, first drawn core).
+- **make pex merged its own output.** With ``extracted`` set, ``signoff extract`` copies the project's merged
+  netlist instead of writing Magic's, so the merge ran on a merged file. ``make lvs`` now clears the merged
+  path for that one call.
+
 Benches
 -------
+
+- **A latched loop crashed its bench.** With the sensing amplifier's inputs swapped, the replica loop has no
+  unity crossing, and the loop bench stopped without printing the diode current, which is a crash rather
+  than a failed row. The bench now leaves the margin out with an error message and still prints the bias
+  figures, so the diode-current row fails.
+- **Runs of one bench at three corners overwrote each other.** Separate ``signoff sim`` calls of the same
+  bench share one run folder; one call with every corner runs them side by side.
 
 - **Two-tone CPU time.** Three transients of 500 ns took 9.7 minutes of one core for each two-tone run, so
   the 16 mismatch samples alone came to over two CPU hours. One run of 1.1 us now steps the level at 500 ns

@@ -15,14 +15,15 @@ STEP = 4e-6
 
 # cell, the device whose gate is moved to probe_gate, the net it leaves (the amplifier's side)
 LOOPS = {
-    "gm": ("lbm_gm", "xmreplica", "gate_bias", ["diode_ua"]),
+    "gm": ("lbm_gmbias", "xmreplica", "gate_bias", ["diode_ua"]),
     "lobuf": ("lbm_lobuf", "xm34", "amp_out", ["vbq_v", "sp_v"]),
 }
 
 
 def probe_cell(netlist, cell, device, net):
-    """The cell renamed CELL_probe, with net and probe_gate as two more ports in front, and the device's gate
-    moved from net to probe_gate, so that a bench can open the loop there."""
+    """The cell renamed CELL_probe, with net and probe_gate as its first two ports (net moves to the front where
+    it is a port already), and the device's gate moved from net to probe_gate, so that a bench can open the
+    loop there."""
     found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends\b", netlist)
     if not found:
         raise BenchError(f"the netlist has no .subckt {cell}")
@@ -37,7 +38,8 @@ def probe_cell(netlist, cell, device, net):
         body.append(line)
     if moved != 1:
         raise BenchError(f"{cell} has {moved} devices named {device}, not one")
-    return f".subckt {cell}_probe {net} probe_gate {found[1].strip()}\n" + "\n".join(body) + ".ends\n"
+    ports = " ".join(port for port in found[1].split() if port.lower() != net)
+    return f".subckt {cell}_probe {net} probe_gate {ports}\n" + "\n".join(body) + ".ends\n"
 
 
 def _settled(time, values, start, stop, band):
@@ -55,12 +57,17 @@ def figures(folder, extra=()):
     point = waves.read(folder / "loop_op.raw", ["watched_op", *extra], sweep=None)
     loop = waves.read(folder / "loop_ac.raw", ["loop"], sweep="frequency")
     time, watched = ramp["time"], ramp["watched"]
-    margin, crossing = stability.phase_margin(loop["frequency"], loop["loop"])
     final = np.interp(STEP - 1e-9, time, watched)
     after_ramp = (time >= RAMP_END) & (time < STEP)
-    return {
-        "pm_deg": margin,
-        "unity_mhz": crossing / 1e6,
+    # A loop with no unity crossing has no margin to print; its row then stands unmeasured, which fails, while
+    # the bias figures below still show what the loop did.
+    try:
+        margin, crossing = stability.phase_margin(loop["frequency"], loop["loop"])
+        stable = {"pm_deg": margin, "unity_mhz": crossing / 1e6}
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        stable = {}
+    return stable | {
         "startup_error_mv": abs(final - point["watched_op"][0]) * 1e3,
         "startup_overshoot_mv": max(0.0, (watched[after_ramp].max() - final) * 1e3),
         "startup_settle_us": _settled(time, watched, 0.0, STEP - 1e-9, 1e-3) * 1e6,

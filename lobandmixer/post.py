@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import intercept, spectrum, stability, waves
+from . import intercept, netlist, spectrum, stability, waves
 from .waves import BenchError
 
 LO = 880e6
@@ -146,8 +146,31 @@ def cmfb(folder):
     return figures
 
 
-POST_SWITCH = ("xfrozen_quad", "xfrozen_load")
+CORE = "xfrozen_core."
+LOAD = "xfrozen_load."
 SOURCE = ("rsource_p", "rsource_n")
+
+
+def _core_devices(folder):
+    """{device path inside lbm_core: the nets it touches}, from the netlist that the run simulated, so that the
+    noise splits the same way whether the core is a schematic or an extraction with devices of other names."""
+    path = folder / "cells.spice"
+    if not path.exists():
+        raise BenchError(f"{path} is missing, so the noise can't be split by nets")
+    return {device: set(nets) for device, nets, _ in netlist.flatten(netlist.read(path.read_text()), "lbm_core")}
+
+
+def _after_switch(name, core):
+    """Whether a device's noise enters after the quad: the load, and every core device on ifp or ifn."""
+    if LOAD in name:
+        return True
+    if CORE not in name:
+        return False
+    inside = name.split(CORE, 1)[1]
+    owner = max((device for device in core if inside.startswith(device + ".") or inside == device), key=len, default=None)
+    if owner is None:
+        raise BenchError(f"the noise of {name} belongs to no device of lbm_core")
+    return bool(core[owner] & {"ifp", "ifn"})
 
 
 def _noise_densities(path, frequency):
@@ -175,13 +198,14 @@ def noise(folder):
     twice, for the signal and the image band, since a square LO converts both with the same 2/pi. The quad and
     the load add their own noise at the 20 MHz IF, taken at the crossing, which overstates the quad's share.
     Both are referred to the source's share of the output: the source noise at RF through the conversion gain."""
+    core = _core_devices(folder)
     front = _noise_densities(folder / "noise_on_900.raw", RF)
     source = sum(value for name, value in front.items() if any(part in name for part in SOURCE))
     if source <= 0:
         raise BenchError("the source resistors add no noise at 900 MHz")
-    ahead = sum(value for name, value in front.items() if not any(part in name for part in POST_SWITCH))
+    ahead = sum(value for name, value in front.items() if not _after_switch(name, core))
     back = _noise_densities(folder / "noise_crossing_20.raw", IF)
-    after = sum(value for name, value in back.items() if any(part in name for part in POST_SWITCH))
+    after = sum(value for name, value in back.items() if _after_switch(name, core))
     current = abs(waves.read(folder / "noise_on_current.raw", ["rf_current"], sweep="frequency")["rf_current"][0])
     impedance = abs(waves.read(folder / "noise_crossing_impedance.raw", ["if_impedance"], sweep="frequency")["if_impedance"][0])
     conversion = 2 / np.pi * current * impedance / 2
@@ -193,7 +217,9 @@ def noise(folder):
             "conversion_gain_db": float(20 * np.log10(conversion)), "estimate": 1}
 
 
-BLOCKS = ("xfrozen_gm", "xfrozen_mirror", "xfrozen_quad", "xfrozen_load", "xfrozen_lobuf", "xfrozen_bias", "rsource")
+BLOCKS = {"gm": "xfrozen_core.xgm.", "mirror": "xfrozen_core.xmirror.", "quad": "xfrozen_core.xquad.",
+          "gmbias": "xfrozen_gmbias.", "load": "xfrozen_load.", "lobuf": "xfrozen_lobuf.", "bias": "xfrozen_bias.",
+          "source": "rsource"}
 DISTORTION_START = 150e-9
 DISTORTION_WINDOW = 100e-9
 
@@ -225,9 +251,9 @@ def budget(folder):
         figures[f"hd3_{block}_db"] = harmonics(wave["time"], wave[f"{block}_diff"])[1]
     shares = _noise_densities(folder / "budget_noise.raw", RF)
     total = sum(shares.values())
-    for block in BLOCKS:
-        part = sum(value for name, value in shares.items() if block in name)
-        figures[f"noise_{block.removeprefix('xfrozen_')}_pct"] = 100 * part / total
+    for block, prefix in BLOCKS.items():
+        part = sum(value for name, value in shares.items() if prefix in name)
+        figures[f"noise_{block}_pct"] = 100 * part / total
     return figures
 
 

@@ -1,27 +1,23 @@
 * lobandmixer top level
 
 .subckt lbm_mixer vdd vss rfp rfn lo ifp ifn iref
-xgm vdd vss rfp rfn dp dn ib_gm lbm_gm
-xmirror vdd vss dp dn sp sn vtrim ib_mirror lbm_mirror
-xquad vdd sp sn gp gn ifp ifn lbm_quad
+xcore vdd vss rfp rfn gate_bias ib_mirror vtrim gp gn ifp ifn lbm_core
+xgmbias vdd vss gate_bias ib_gm lbm_gmbias
 xload vdd vss ifp ifn vtrim ib_load lbm_load
 xlobuf vdd vss lo gp gn ib_lobuf lbm_lobuf
 xbias vdd vss iref ib_gm ib_mirror ib_load ib_lobuf lbm_bias
-xwires vss rfp rfn dp dn sp sn gp gn ifp ifn vtrim lbm_wires
+xwires vss gp gn ifp ifn vtrim gate_bias lbm_wires
 .ends
 
 * WIRE LOADS
-* Estimates for a core of about 60 x 60 um with the buffer and load beside it; they go once the core is drawn.
-.subckt lbm_wires vss rfp rfn dp dn sp sn gp gn ifp ifn vtrim
-xrfp rfp vss cparasitic c=25f
-xrfn rfn vss cparasitic c=25f
-xdp dp vss cparasitic c=8f
-xdn dn vss cparasitic c=8f
-xsp sp vss cparasitic c=15f
-xsn sn vss cparasitic c=15f
-xgp gp vss cparasitic c=30f
-xgn gn vss cparasitic c=30f
-xifp ifp vss cparasitic c=20f
-xifn ifn vss cparasitic c=20f
+* Only the nets between lbm_core and the blocks still simulated as schematics: the part of each wire outside the
+* drawn core, with lbm_load and lbm_lobuf placed beside its quad side and lbm_gmbias beside its transconductor.
+* The core's own nets come from its extraction.
+.subckt lbm_wires vss gp gn ifp ifn vtrim gate_bias
+xgp gp vss cparasitic c=20f
+xgn gn vss cparasitic c=20f
+xifp ifp vss cparasitic c=12f
+xifn ifn vss cparasitic c=12f
 xvtrim vtrim vss cparasitic c=10f
+xgate_bias gate_bias vss cparasitic c=8f
 .ends

@@ -79,3 +79,28 @@ def test_compression_point_of_a_known_cubic(tmp_path):
     # The gain falls 1 dB where 3/4 * a3 * A^2 takes 10.9 % off it.
     known = waves.dbm(np.sqrt(0.109 * 4 / 3 * gain / abs(cubic)))
     assert post.compression(tmp_path)["icp1db_dbm"] == pytest.approx(known, abs=0.3)
+
+
+CORE = """.subckt lbm_core vdd vss ifp ifn sp dp gp
+xm1 ifp gp sp vdd sg13_lv_pmos w=80u l=0.13u ng=20
+xm2 sp dp vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18
+x3 ifn vss vss rppd w=1u l=1u b=0
+.ends
+"""
+
+
+def test_noise_splits_the_core_by_nets(tmp_path):
+    (tmp_path / "cells.spice").write_text(CORE)
+    core = post._core_devices(tmp_path)
+    assert post._after_switch("n.xfrozen_core.xm1.nsg13_lv_pmos", core)
+    assert post._after_switch("n.xfrozen_core.x3.nr1", core)
+    assert not post._after_switch("n.xfrozen_core.xm2.nsg13_lv_pmos_rgate", core)
+    assert post._after_switch("n.xfrozen_load.xrl1.nr1", core)
+    assert not post._after_switch("rsource_p", core)
+    with pytest.raises(BenchError):
+        post._after_switch("n.xfrozen_core.xm12.nsg13_lv_pmos", core)
+
+
+def test_noise_without_the_netlist_fails(tmp_path):
+    with pytest.raises(BenchError):
+        post._core_devices(tmp_path)

@@ -1,13 +1,15 @@
-* lbm_gm operating point, 900 MHz transconductance, input match and supply current
+* lbm_gm with lbm_gmbias: operating point, 900 MHz transconductance, input match and supply current
 .include header.spice
 .include lbm_gm.spice
+.include lbm_gmbias.spice
 
 .param ibench=50u
 
 vdd vdd 0 {vdd}
 vmirror vdd_mirror 0 {vdd}
 ibias ibias 0 {ibench}
-xdut vdd 0 rfp rfn dp dn ibias lbm_gm
+xdut 0 rfp rfn dp dn gate_bias lbm_gm
+xbias vdd 0 gate_bias ibias lbm_gmbias
 
 * MIRROR STAND-IN
 * Diode and bleed of lbm_mirror from their own supply source, so that vdd carries lbm_gm alone.
@@ -42,10 +44,10 @@ let id_bleed_ua = 1e6*i(vbleed_p)
 let vdp = v(dp)
 let vds_m1 = v(dp)-v(xdut.source_p)
 let vrs_m1 = v(xdut.source_p)
-let vgate_bias = v(xdut.gate_bias)
-let vreplica_drain = v(xdut.replica_drain)
-let replica_offset_mv = 1000*(v(xdut.replica_drain)-v(xdut.reference))
-let tail_headroom = v(vdd)-v(xdut.tail)
+let vgate_bias = v(gate_bias)
+let vreplica_drain = v(xbias.replica_drain)
+let replica_offset_mv = 1000*(v(xbias.replica_drain)-v(xbias.reference))
+let tail_headroom = v(vdd)-v(xbias.tail)
 print id_m1_ua id_m2_ua id_diode_ua id_diode_n_ua id_bleed_ua
 print vdp vds_m1 vrs_m1 vgate_bias vreplica_drain replica_offset_mv tail_headroom
 
