@@ -24,8 +24,8 @@ and says where that run is still to come.
      - Headroom re-split: RS about 130 ohm (0.09 V), M1 keeps 0.2 V, the diode gets 0.79 V and about
        0.2 V of overdrive, so M3 is 12/0.13 um and M4 three copies of it. Long-L bleed.
      - ``make budget`` prints the 900 MHz current gain factor by factor (mirror 2.36 to 2.54 of 3 over
-       the corners); conversion at every corner, 4.8 to 5.7 dB on the schematic. The extracted run is still
-       to come.
+       the corners); conversion at every corner, 4.8 to 5.7 dB on the schematic and 4.47 to 5.51 dB with
+       the core's merged extraction (``signoff run``, README).
    * - 2
      - Gain losses missing from the budget: M4's output resistance against the quad, the input
        coupling divider, a short-L bleed beside 1/gm3.
@@ -96,8 +96,8 @@ and says where that run is still to come.
      - risks landing
      - Compression stepped every 50 ns in one run; faults aimed at rows of one short run; bench
        CPU times recorded in the README.
-     - ``signoff run`` with per-bench times in the README (about 26 minutes on 8 cores); the run pinned to
-       2 cores is still to come.
+     - ``signoff run`` with per-bench times in the README (14.5 minutes and 104 CPU-minutes on 8 cores
+       with the extracted core, faults included); the run pinned to 2 cores is still to come.
    * - 11
      - The LO buffer draws about 0.9 mA, not 0.5 mA, and the bias about 0.28 mA.
      - minor
@@ -118,7 +118,8 @@ and says where that run is still to come.
      - We sign off on our own extraction: Magic's C-only netlist with each device's parallel fingers
        merged into one instance (``lobandmixer.extraction``, ``make pex``), named as lbm_core's
        ``extracted``.
-     - pytest ``tests/test_extraction.py``; the bench CPU times on the extraction in the README.
+     - pytest ``tests/test_extraction.py``; the bench CPU times on the extraction in the README (the
+       conversion 103 to 113 s of one core, about what the schematic took).
    * - 14
      - Benches that reach into the core by device name (the trim current, the loop loads, the noise split,
        the budget meters) break once the core is simulated from its extraction.
@@ -148,5 +149,7 @@ and says where that run is still to come.
        and sp costs gain at 900 MHz.
      - risks conv_gain
      - The core's own row holds the extraction's folded current gain at 900 MHz within 0.5 dB of the
-       schematic's worst corner; dp and dn kept short and apart.
-     - row core_gain of ``signoff/lbm_core.toml`` at three corners; conv_gain on the extraction.
+       schematic's worst corner; dp and dn kept short, crossing each other only at right angles (three
+       times).
+     - row core_gain of ``signoff/lbm_core.toml`` at three corners (-4.09 to -4.54 dB against -4.80 dB);
+       conv_gain on the extraction (4.47 to 5.51 dB).

@@ -60,6 +60,10 @@ lbm_core
   (24 fF per pair) then drove resistive IF nodes, and the folded current gain read 1.1 dB below the
   schematic at fast_hot. The bench now loads each IF pin as the mixer does (750 ohm, the next filter's 1 kohm
   and 1 pF), and the loss is 0.55 dB (core_gain bench, first drawn core).
+- **Quad sources and drains side by side.** Even so, the extraction's folded gain at fast_hot was -4.85 dB
+  against a -4.80 dB row, since the quad's source and drain stripes and tracks ran over every finger. Sources
+  now leave at the gate end and drains at the far end, the tracks are narrower and the mirror's vdd runs
+  between sp and sn: sp fell from 84.8 to 54.7 fF and the gain rose to -4.54 dB (core_gain, fast_hot).
 - **make pex merged its own output.** With ``extracted`` set, ``signoff extract`` copies the project's merged
   netlist instead of writing Magic's, so the merge ran on a merged file. ``make lvs`` now clears the merged
   path for that one call.

@@ -17,67 +17,131 @@ no branch stacks more than two transistors.
   │           │                          └── M10 (gp) ──── ifn   │   CM sense, CMFB amplifier
  50 ohm       RS                    (sn comes from M6, the rfn half)  └─► vtrim ─► bleed
   │           │        lbm_gm                                 lbm_quad
- vss         vss   (M1's gate bias from a replica loop)
+ vss         vss   (M1's gate bias from lbm_gmbias's replica loop)
 
  lo ── lbm_lobuf (inverter chain, coupling caps, vbq) ── gp, gn ── quad gates
  iref ── lbm_bias ── 50 uA to every block
 ```
 
+The transconductor, the mirrors and the quad are drawn as one cell, lbm_core (see Drawn core).
+
 ## Results
 
-Every figure below comes from `signoff run signoff/lobandmixer.toml`, as `.ci/run` runs it on a clean
-clone, on the schematics with estimated wire loads (no layout is drawn yet), at the corners tt (tt, 1.2 V,
-27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The rows
-marked own are the project's, not the specification's.
+Every figure below comes from one `signoff run` of each configuration, as `.ci/run` runs them on a clean
+clone of this commit, at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
+fast_hot (ff, 1.32 V, 85 C, bcs passives). In signoff/lobandmixer.toml the drawn core lbm_core is simulated
+from its merged extraction (see Drawn core), and lbm_gmbias, lbm_load, lbm_lobuf and lbm_bias from their
+schematics with estimated wire loads; signoff labels such a run "schematic" because those four blocks have
+no layout. The rows marked own are the project's, not the specification's.
 
 | row | limit | worst (corner) | range | bench | status |
 |---|---|---|---|---|---|
-| function_tt, IF purity at typical | at least 30 dB | 77.3 dB (tt) | | conversion | met |
-| function, IF purity | at least 30 dB | 72.5 dB (slow_cold) | 72.5 to 84.1 dB | conversion | met |
-| conv_gain | 3 to 12 dB | 4.82 dB (slow_cold) | 4.82 to 5.68 dB | conversion | met on the schematic |
-| iip3 | at least -5 dBm | +1.50 dBm (slow_cold) | +1.50 to +3.86 dBm | twotone | met on the schematic |
-| icp1db | at least -16 dBm | -7.95 dBm (slow_cold) | -7.95 to -5.90 dBm | compression | met on the schematic |
-| iip2, 16 mismatch samples at tt | at least +25 dBm | +52.6 dBm (sample 13) | +52.6 to +73.7 dBm | twotone | met |
-| cmfb_pm | at least 55 deg | 77.2 deg (tt) | 77.2 to 77.6 deg | cmfb | met |
-| cmfb_cm | at most 50 mV | 2.95 mV (tt) | 2.05 to 2.95 mV | cmfb | met |
-| power | at most 8 mW | 4.67 mW (tt) | | conversion | met |
+| function_tt, IF purity at typical | at least 30 dB | 74.5 dB (tt) | | conversion | met, extracted core |
+| function, IF purity | at least 30 dB | 72.5 dB (slow_cold) | 72.5 to 81.7 dB | conversion | met, extracted core |
+| conv_gain | 3 to 12 dB | 4.47 dB (slow_cold) | 4.47 to 5.51 dB | conversion | met, extracted core |
+| iip3 | at least -5 dBm | +2.24 dBm (slow_cold) | +2.24 to +3.71 dBm | twotone | met, extracted core |
+| icp1db | at least -16 dBm | -7.76 dBm (slow_cold) | -7.76 to -6.04 dBm | compression | met, extracted core |
+| iip2, 16 mismatch samples at tt | at least +25 dBm | +55.5 dBm (sample 8) | +55.5 to +70.0 dBm | twotone | met, extracted core |
+| cmfb_pm | at least 55 deg | 77.4 deg (tt) | 77.4 to 77.9 deg | cmfb | met, extracted core |
+| cmfb_cm | at most 50 mV | 3.37 mV (tt) | 2.38 to 3.37 mV | cmfb | met, extracted core |
+| power | at most 8 mW | 4.59 mW (tt) | | conversion | met, extracted core |
 | model_gain | at most 0.5 dB | | | model | not built yet |
-| nf_ssb, stretch | at most 15 dB | 24.0 dB (slow_cold), an estimate | 23.8 to 24.0 dB | noise | missed |
-| iip3_stretch | at least 0 dBm | +1.50 dBm (slow_cold) | | twotone | met |
-| gm_loop_pm, own | at least 60 deg | 101.2 deg (fast_hot) | 101.2 to 110.4 deg | gm_loop | met |
+| nf_ssb, stretch | at most 15 dB | 24.5 dB (slow_cold), an estimate | 24.1 to 24.5 dB | noise | missed |
+| iip3_stretch | at least 0 dBm | +2.24 dBm (slow_cold) | | twotone | met, extracted core |
+| gm_loop_pm, own | at least 60 deg | 101.3 deg (fast_hot) | 101.3 to 110.4 deg | gm_loop | met |
 | gm_startup, own | at most 1 mV | below 1 uV | | gm_loop | met |
-| lobuf_loop_pm, own | at least 60 deg | 86.4 deg (tt) | 86.4 to 88.5 deg | lobuf_loop | met |
+| gm_diode, own | 150 to 260 uA | 198 uA (slow_cold) | 198 to 213 uA | gm_loop | met |
+| lobuf_loop_pm, own | at least 60 deg | 86.3 deg (tt) | 86.3 to 88.5 deg | lobuf_loop | met |
 | lobuf_startup, own | at most 1 mV | below 1 uV | | lobuf_loop | met |
 
-The specification holds conv_gain, iip3 and icp1db to the extracted core, which is not drawn yet, so they are
-met only on the schematic. The trim current of the CMFB stays between 69 and 162 uA per side of its 0 to
-250 uA range (cmfb, three corners). `signoff/pending` lists all that is open.
+The loop benches load lbm_gmbias and lbm_lobuf with the extracted core. The trim current of the CMFB stays
+between 118 and 162 uA per side of its 0 to 250 uA range with the pair on (cmfb, three corners). On the
+schematic core (the first cut's run) the gain was 4.82 to 5.68 dB, so the drawn core costs 0.2 to 0.35 dB.
+signoff/lbm_core.toml judges the core alone and signs off (SIGNOFF PASS):
+
+| item or row | limit | result |
+|---|---|---|
+| DRC, kit KLayout deck | no error | 0 errors |
+| LVS, Magic and netgen | match | match |
+| core_gain, own: folded current gain at 900 MHz, pair on | at least -4.80 dB (0.5 dB below the schematic's worst corner, -4.30 dB at fast_hot) | -4.54 dB (fast_hot), -4.09 to -4.54 dB on the extraction |
+| lu_b, own: every part of each N+ area within 20 um of a substrate tie | 0 | 0 |
+| wide-metal spacing, own (Metal1, Metal2 to 5, TopMetal2) | 0 | 0 in every rule |
+| fault substrate_ring_left_out | caught | caught by lu_b |
+
+The core is 57.8 x 106.5 um (6156 um2). `signoff/pending` lists all that is open.
 
 ## Bench CPU time
 
 Each figure is the time of one run on one core while eight ran at once, from the `signoff run` of `.ci/run`
-on a clean clone. That run took 26 minutes on 8 cores.
+on a clean clone, with the core's merged extraction. The whole `.ci/run` took 14.5 minutes on 8 cores and
+104 CPU-minutes, faults included, so a 2-core machine needs about an hour.
 
-| bench | runs | time of one run |
+| bench | runs | time of one run | CPU-minutes |
+|---|---|---|---|
+| conversion | 3 | 103 to 113 s | 5.5 |
+| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 214 to 278 s | 79.1 |
+| compression (13 levels of 50 ns) | 3 | 187 to 218 s | 10.3 |
+| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 145 to 175 s | 8.0 |
+| noise | 3 | 1 to 3 s | 0.1 |
+| gm_loop, lobuf_loop | 3 each | 5 to 6 s, 10 to 11 s | 0.9 |
+| lbm_core: DRC, LVS, core_gain, layout_rules, its fault | once | 13 s in all | 0.2 |
+
+Magic's netlist with every finger a device of its own would run about 3.4 times slower. The merged netlist
+runs the conversion in about the time of the schematic.
+
+## Drawn core
+
+lbm_core holds the signal path: the termination, the coupling caps (two 25.8 um units per side), the gate
+resistors, M1/M2 with RS, the mirrors with their bleeds and bleed bias, and the quad. Its xschem schematic
+places lbm_gm, lbm_mirror and lbm_quad, and the transconductor's replica loop is a leaf of its own,
+lbm_gmbias. `layout/lbm_core.tcl` draws it with the kit's Magic device generators:
+
+![lbm_core](doc/lbm_core.png)
+
+| part | matching |
+|---|---|
+| M1, M2 | 2-finger units in common centroid (D A B B A A B B A A B B A D), dummies wholly on vss, tie ring |
+| mirrors | 16 half units in one row, every group symmetric about the centre; bleeds as matched pairs beside them |
+| quad | cross-coupled 2 x 2, sources taken out at the gate end and drains at the far end |
+| resistors, caps | mirrored pairs; the caps beside the pair on the RF side |
+
+Every net pair (rfp/rfn, dp/dn, sp/sn, gp/gn, ifp/ifn) is mirror-symmetric about the centre line. Magic
+finds 62 and 64 fF of wiring on dp and dn and 55 and 54 fF on sp and sn. `make pex` merges the parallel
+fingers of Magic's C-only netlist into one instance per device (summed w, ng the finger count, junction
+areas summed, every capacitor kept), and both configurations name that netlist as lbm_core's `extracted`.
+Only the nets between the core and the blocks still in schematic (gp, gn, ifp, ifn, vtrim, gate_bias) keep
+estimated wire loads in `spice/lbm_mixer.spice`.
+
+`tools/layout_rules.py` is our own measurement of two rules that the kit's KLayout deck measures more
+loosely than the specification. It runs with a Python that has the `klayout` module on the flattened top
+cell, takes that cell from the netlist that signoff simulates and fails unless every port of it is labelled,
+and prints one count per rule. For LU.b the N+ area is Activ outside NWell without pSD or nSD block, a
+substrate tie is pSD Activ outside NWell with a contact, and every part of the N+ area must lie within
+20 um of a tie, where the kit only asks that some part does. For the spacings each layer is merged and only
+the run beside the part wider than the limit counts. It also checks the Metal1 0.6 um spacing where width
+and run pass 10 um.
+
+## Planted faults
+
+| fault | slip | caught by |
 |---|---|---|
-| conversion | 3 | 200 to 220 s |
-| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 400 to 520 s |
-| compression (13 levels of 50 ns) | 3 | 360 to 430 s |
-| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 210 to 250 s |
-| noise | 3 | 2 to 5 s |
-| gm_loop, lobuf_loop | 3 each | 5 to 7 s, 10 to 11 s |
+| gmbias_inputs_swapped | lbm_gmbias's sensing amplifier with its inputs swapped | gm_diode (the loop latches, the diode current falls to 0) |
+| substrate_ring_left_out | the tie ring around M1/M2 left out of the Magic script | lu_b of signoff/lbm_core.toml (14 N+ areas out of reach) |
+
+Each is a patch in tests/faults/ that signoff applies to a copy; its first lines say that it is a deliberate
+test bug. The model's fault comes with the model.
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, Python 3.11 with pip, GNU make and
-the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only
+The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout's Python module
+(installed by pip), Python 3.11 with pip, GNU make and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make tran` | installs the Python packages, netlists the schematics and runs a conversion at typical |
-| `make check` | the same set-up, then the tests (pytest) and `signoff run` on every configuration |
+| `make tran` | installs the Python packages, netlists the schematics, draws and extracts the core and runs a conversion at typical |
+| `make check` | the same set-up, then the tests (pytest) and `signoff run` on both configurations |
 
 `.ci/run` installs what is missing and runs `make check`.
 
@@ -96,29 +160,33 @@ On a fresh machine two commands do all the set-up:
 | target | what it runs |
 |---|---|
 | `make tran CORNER=ss VDD=1.08 TEMP=-40` | conversion at one corner (CORNER takes tt, ss, ff or a corner's name) |
-| `make twotone CORNER=ff TEMP=85` | IP3 and IP2 from two tones, and compression |
+| `make twotone CORNER=ff TEMP=85 VIEW=extracted` | IP3 and IP2 from two tones, and compression |
 | `make cmfb` | common-mode loop margin at three frozen LO states, and a step with the LO running |
 | `make noise` | the noise figure estimate |
 | `make mc` | IIP2 over 16 fixed-seed mismatch samples at tt |
-| `make budget` | each block's share of gain, harmonics and noise, LO frozen with the pair on |
+| `make budget` | each block's share of gain, harmonics and noise, LO frozen with the pair on, on the schematics outside signoff |
+| `make layout lvs pex` | the core's GDS, Magic's netlist with the LVS match, and the merged netlist |
+| `make picture` | doc/lbm_core.png from the GDS |
+| `make symbols` | the block symbols that lbm_core.sch places, made by xschem |
 | `make block BENCH=lbm_gm CORNER=ss PASSIVES=bcs` | a block bench from benches/blocks, outside signoff |
 | `make test` | pytest |
-| `make check` | pytest, then `signoff run` |
+| `make check` | pytest, then `signoff run` on signoff/lbm_core.toml and signoff/lobandmixer.toml |
 
-`VIEW=extracted`, `make layout lvs pex`, `make model` and `make datasheet` fail with a message until the
-core is drawn and the model exists; `signoff/pending` lists them.
+VIEW is `extracted` (the merged extraction of the core) unless set to `schematic`. `make model` and `make
+datasheet` fail with a message until the model exists; `signoff/pending` lists them.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| cells/ | the six leaf cells as xschem schematics |
+| cells/ | the xschem schematics: lbm_core and the blocks it places (lbm_gm, lbm_mirror, lbm_quad, with their symbols), lbm_gmbias, lbm_load, lbm_lobuf, lbm_bias |
+| layout/ | the Magic script that draws lbm_core |
 | spice/ | the hand-written top level lbm_mixer and its estimated wire loads |
 | benches/ | the ngspice decks that signoff runs; blocks/ holds the block benches used while designing |
-| lobandmixer/ | the spectrum, intercept, stability and noise code run as the benches' post scripts |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest for the Python package |
-| tools/ | the corner header for block benches, and the script that writes lbm_lobuf.sch from its device table |
+| lobandmixer/ | the spectrum, intercept, stability and noise code run as the benches' post scripts, and the finger merge of the extraction |
+| signoff/ | both configurations, the locked limits and the pending list |
+| tests/ | pytest for the Python package and the layout rule script; cases/ draws the rule script's test layouts, faults/ holds the planted faults |
+| tools/ | the corner header for block benches, the script that writes lbm_lobuf.sch from its device table, the layout rule script, the EXTBlock step and the layout picture |
 | doc/ | design review, design failures, attempts at unmet rows, runs at the corners' crossings |
 
 The raw files of ngspice are read with spicelib, which fails on a truncated file as the benches need. The
