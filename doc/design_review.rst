@@ -96,7 +96,7 @@ and says where that run is still to come.
      - risks landing
      - Compression stepped every 50 ns in one run; faults aimed at rows of one short run; bench
        CPU times recorded in the README.
-     - ``signoff run`` with per-bench times in the README (14.5 minutes and 104 CPU-minutes on 8 cores
+     - ``signoff run`` with per-bench times in the README (16.7 minutes and 119 CPU-minutes on 8 cores
        with the extracted core, faults included); the run pinned to 2 cores is still to come.
    * - 11
      - The LO buffer draws about 0.9 mA, not 0.5 mA, and the bias about 0.28 mA.
@@ -119,7 +119,7 @@ and says where that run is still to come.
        merged into one instance (``lobandmixer.extraction``, ``make pex``), named as lbm_core's
        ``extracted``.
      - pytest ``tests/test_extraction.py``; the bench CPU times on the extraction in the README (the
-       conversion 103 to 113 s of one core, about what the schematic took).
+       conversion 106 to 118 s of one core, about what the schematic took).
    * - 14
      - Benches that reach into the core by device name (the trim current, the loop loads, the noise split,
        the budget meters) break once the core is simulated from its extraction.

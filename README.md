@@ -73,18 +73,18 @@ The core is 57.8 x 106.5 um (6156 um2). `signoff/pending` lists all that is open
 ## Bench CPU time
 
 Each figure is the time of one run on one core while eight ran at once, from the `signoff run` of `.ci/run`
-on a clean clone, with the core's merged extraction. The whole `.ci/run` took 14.5 minutes on 8 cores and
-104 CPU-minutes, faults included, so a 2-core machine needs about an hour.
+on a clean clone, with the core's merged extraction. The whole `.ci/run` took 16.7 minutes on 8 cores and
+119 CPU-minutes, faults included, so a 2-core machine needs about an hour.
 
 | bench | runs | time of one run | CPU-minutes |
 |---|---|---|---|
-| conversion | 3 | 103 to 113 s | 5.5 |
-| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 214 to 278 s | 79.1 |
-| compression (13 levels of 50 ns) | 3 | 187 to 218 s | 10.3 |
-| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 145 to 175 s | 8.0 |
-| noise | 3 | 1 to 3 s | 0.1 |
-| gm_loop, lobuf_loop | 3 each | 5 to 6 s, 10 to 11 s | 0.9 |
-| lbm_core: DRC, LVS, core_gain, layout_rules, its fault | once | 13 s in all | 0.2 |
+| conversion | 3 | 106 to 118 s | 5.6 |
+| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 241 to 322 s | 92.6 |
+| compression (13 levels of 50 ns) | 3 | 199 to 248 s | 11.5 |
+| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 132 to 183 s | 8.0 |
+| noise | 3 | 1 to 2 s | 0.1 |
+| gm_loop, lobuf_loop | 3 each | 5 to 6 s, 12 to 16 s | 1.0 |
+| lbm_core: DRC, LVS, core_gain, layout_rules, its fault | once | 17 s in all | 0.3 |
 
 Magic's netlist with every finger a device of its own would run about 3.4 times slower. The merged netlist
 runs the conversion in about the time of the schematic.
