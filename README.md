@@ -101,9 +101,9 @@ lbm_gmbias. `layout/lbm_core.tcl` draws it with the kit's Magic device generator
 | part | matching |
 |---|---|
 | M1, M2 | 2-finger units in common centroid (D A B B A A B B A A B B A D), dummies wholly on vss, tie ring |
-| mirrors | 16 half units in one row, every group symmetric about the centre; bleeds as matched pairs beside them |
+| mirrors | 16 half units in one row, every group symmetric about the centre; bleeds as matched pairs beside them, MB0 off the axis |
 | quad | cross-coupled 2 x 2, sources taken out at the gate end and drains at the far end |
-| resistors, caps | mirrored pairs; the caps beside the pair on the RF side |
+| resistors, caps | mirrored pairs, not interleaved and without dummies; the caps beside the pair on the RF side |
 
 Every net pair (rfp/rfn, dp/dn, sp/sn, gp/gn, ifp/ifn) is mirror-symmetric about the centre line. Magic
 finds 62 and 64 fF of wiring on dp and dn and 55 and 54 fF on sp and sn. `make pex` merges the parallel
