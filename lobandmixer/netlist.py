@@ -3,9 +3,9 @@ from dataclasses import dataclass, field
 
 from .waves import BenchError
 
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 # Kit devices are subcircuits in the model files, so they end the descent when a netlist is flattened.
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "rhigh", "cap_cmim",
-               "cap_rfcmim", "cparasitic"}
+KIT_DEVICES = MOS | {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic"}
 
 
 @dataclass
