@@ -73,8 +73,9 @@ Benches
 
 - **A latched loop crashed its bench.** With the sensing amplifier's inputs swapped, the replica loop has no
   unity crossing, and the loop bench stopped without printing the diode current, which is a crash rather
-  than a failed row. The bench now leaves the margin out with an error message and still prints the bias
-  figures, so the diode-current row fails.
+  than a failed row. The bench now leaves the margin out and still prints the bias figures, so the
+  diode-current row fails. Its first note began with ``error:``, which signoff takes as a failed run, so the
+  clean-clone run still saw no figure; the note now says "no phase margin".
 - **Runs of one bench at three corners overwrote each other.** Separate ``signoff sim`` calls of the same
   bench share one run folder; one call with every corner runs them side by side.
 

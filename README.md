@@ -98,6 +98,9 @@ lbm_gmbias. `layout/lbm_core.tcl` draws it with the kit's Magic device generator
 
 ![lbm_core](doc/lbm_core.png)
 
+The picture is written by `make picture` (tools/layout_png.py) from the GDS, and the three block symbols in
+cells/ by `make symbols` (xschem's own symbol maker).
+
 | part | matching |
 |---|---|
 | M1, M2 | 2-finger units in common centroid (D A B B A A B B A A B B A D), dummies wholly on vss, tie ring |
@@ -105,8 +108,9 @@ lbm_gmbias. `layout/lbm_core.tcl` draws it with the kit's Magic device generator
 | quad | cross-coupled 2 x 2, sources taken out at the gate end and drains at the far end |
 | resistors, caps | mirrored pairs, not interleaved and without dummies; the caps beside the pair on the RF side |
 
-Every net pair (rfp/rfn, dp/dn, sp/sn, gp/gn, ifp/ifn) is mirror-symmetric about the centre line. Magic
-finds 62 and 64 fF of wiring on dp and dn and 55 and 54 fF on sp and sn. `make pex` merges the parallel
+Every net pair (rfp/rfn, dp/dn, sp/sn, gp/gn, ifp/ifn) is mirror-symmetric about the centre line. Magic's
+C-only extraction of this layout (`make pex`) finds 62 and 64 fF of wiring on dp and dn and 55 and 54 fF on
+sp and sn. `make pex` merges the parallel
 fingers of Magic's C-only netlist into one instance per device (summed w, ng the finger count, junction
 areas summed, every capacitor kept), and both configurations name that netlist as lbm_core's `extracted`.
 Only the nets between the core and the blocks still in schematic (gp, gn, ifp, ifn, vtrim, gate_bias) keep
