@@ -9,6 +9,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/lbm_core.gds
 EXTRACTED := build/extracted/lbm_core.spice
 MERGED := build/extracted/lbm_core_merged.spice
+OSDI := build/model/lbm_mixer.osdi
+MODEL_CORNER ?= slow_cold
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -38,7 +40,7 @@ symbols:
 	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow' $$cell.sch; done
 
 # xschem exits 1 with no netlist where HOME has no .xschem.
-build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@ holds no .subckt $*"; rm -f $@; exit 1; }
@@ -88,7 +90,7 @@ block: setup netlist
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test netlist pex
+check: test netlist pex $(OSDI)
 	signoff run signoff/lbm_core.toml
 	signoff run $(CONFIG)
 
@@ -116,7 +118,21 @@ pex: $(MERGED)
 $(MERGED): $(EXTRACTED) lobandmixer/extraction.py lobandmixer/netlist.py
 	$(PYTHON) -m lobandmixer.extraction $< $@ lbm_core
 
-model datasheet:
+# MODEL
+$(OSDI): model/lbm_mixer.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# The fit and the transistors' spot runs at MODEL_CORNER, then the model's long sweeps against them.
+model_folder = build/model/$(MODEL_CORNER)
+
+model: setup netlist pex $(OSDI)
+	rm -rf $(model_folder)
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(model_folder)/fit
+	signoff sim $(CONFIG) twotone compression --corner $(MODEL_CORNER) --samples 0 --out $(model_folder)/transistors
+	$(PYTHON) -m lobandmixer.sweeps $(model_folder) $(MODEL_CORNER)
+
+datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it"; exit 1
 
 clean:

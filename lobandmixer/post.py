@@ -102,8 +102,8 @@ COMPRESSION_SETTLE = 300e-9
 COMPRESSION_STEP = 50e-9
 
 
-def compression(folder):
-    """Gain from the RF source's EMF to the 20 MHz line, one IF period per level, and the level 1 dB down."""
+def compression_gains(folder):
+    """(available input in dBm, gain from the RF source's EMF to the 20 MHz line in dB), one IF period a level."""
     traces = waves.read(folder / "compression.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "v(amplitude)"])
     time = traces["time"]
     steps = int(round((time[-1] - COMPRESSION_SETTLE) / COMPRESSION_STEP))
@@ -118,6 +118,12 @@ def compression(folder):
         amplitude = spectrum.line(spectrum.lines(time, output, start, COMPRESSION_STEP, 1000), IF, COMPRESSION_STEP)
         inputs.append(waves.dbm(source))
         gains.append(float(spectrum.db(amplitude) - spectrum.db(source)))
+    return inputs, gains
+
+
+def compression(folder):
+    """The level at which the gain has fallen 1 dB."""
+    inputs, gains = compression_gains(folder)
     return {"icp1db_dbm": intercept.compression_point(inputs, gains), "small_signal_gain_db": gains[0] + 20 * np.log10(2)}
 
 

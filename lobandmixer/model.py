@@ -1,0 +1,131 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, post, spectrum, waves
+from .waves import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+SWING = 0.45
+LO_PERIOD = 1 / 880e6
+LO_EDGE = 30e-12
+TONE_START = 100e-9
+TONE_WINDOW = 200e-9
+IF_START = 60e-9
+IF_WINDOW = 100e-9
+TEST_CURRENT = 20e-6
+PARAMETERS = ("r_in", "c_in", "gm", "a2", "a3", "lo_threshold", "lo_slope", "r_out", "c_out", "v_cm", "i_supply")
+
+
+def deck(bench, header, netlist=None, model=None):
+    """A bench with its includes made absolute, under the corner's header; model stands in for lbm_mixer.spice."""
+    path = ROOT / bench
+    title, body = path.read_text().split("\n", 1)
+    lines = [title, f".include {header}"] + ([f".include {netlist}"] if netlist else [])
+    for line in body.split("\n"):
+        found = re.match(r"(?i)\.include\s+(\S+)\s*$", line)
+        if found:
+            target = (path.parent / found[1]).resolve()
+            line = f".include {model if model and target.name == 'lbm_mixer.spice' else target}"
+        lines.append(line)
+    return "\n".join(lines) + "\n.end\n"
+
+
+def simulate(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.split("\n") if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
+    if done.returncode or failed:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {failed[:2]}; see {folder / name}.log")
+
+
+def fitted(folder, vdd):
+    """The model's parameters, and the block figures they came from, out of the fit and switching runs."""
+    point = waves.read(folder / "fit_op.raw", ["supply_current", "if_common"], sweep=None)
+    states, gains, admittance = [], [], None
+    for path in sorted(folder.glob("fit_state_*.raw")):
+        state = float(path.stem.removeprefix("fit_state_"))
+        run = waves.read(path, ["gain", "input_admittance"], sweep="frequency")
+        states.append(state)
+        gains.append(complex(run["gain"][0]))
+        if state == 1:
+            admittance = complex(run["input_admittance"][0])
+    if admittance is None:
+        raise BenchError(f"{folder} holds no run with the pair on")
+    table = fit.switching_table(states, gains)
+    r_in, c_in = fit.termination(admittance, post.RF)
+    levels = {}
+    for level in ("high", "low"):
+        run = waves.read(folder / f"fit_tones_{level}.raw", ["if_current", "pins"])
+        levels[level] = fit.tone_lines(run["time"], run["pins"], run["if_current"], TONE_START, TONE_WINDOW)
+    tone_gain, a2, a3, phase = fit.cubic(levels["high"], levels["low"])
+    running = waves.read(folder / "switching.raw", ["drive", "v(lo)", "v(ifp)", "v(ifn)"])
+    time = running["time"]
+    spectrum.check_clock(waves.frequency(time, running["v(lo)"], IF_START, IF_WINDOW), 1 / LO_PERIOD)
+    held, switching = fit.transistor_switching(time, running["drive"], SWING, table, LO_PERIOD)
+    test = TEST_CURRENT * np.sin(2 * np.pi * post.IF * time)
+    r_out, c_out = fit.output(fit.impedance(time, running["v(ifp)"] - running["v(ifn)"], test, IF_START, IF_WINDOW, post.IF), post.IF)
+    parameters = {
+        "r_in": r_in, "c_in": c_in, "gm": abs(gains[states.index(1.0)]) * held, "a2": a2, "a3": a3,
+        "lo_threshold": vdd / 2, "lo_slope": fit.lo_slope(switching, vdd / 2, vdd, LO_PERIOD, LO_EDGE),
+        "r_out": r_out, "c_out": c_out, "v_cm": float(point["if_common"][0]), "i_supply": float(point["supply_current"][0]),
+    }
+    figures = {
+        "gm_ms": parameters["gm"] * 1e3, "tone_gm_ms": tone_gain * 1e3, "a2_per_v": a2, "a3_per_v2": a3,
+        "im3_phase_deg": phase, "block_iip3_dbm": fit.input_ip3(a3, r_in), "switching_efficiency": switching / (4 / 3.141592653589793), "driven_share": held,
+        "lo_slope_mv": parameters["lo_slope"] * 1e3, "r_in_ohm": r_in, "c_in_ff": c_in * 1e15,
+        "r_out_ohm": r_out, "c_out_ff": c_out * 1e15, "v_cm_v": parameters["v_cm"],
+    }
+    return parameters, figures
+
+
+def model_netlist(parameters, corner):
+    values = " ".join(f"{name}={parameters[name]:.6g}" for name in PARAMETERS)
+    return (f"* lobandmixer model fitted at {corner} by lobandmixer.model\n"
+            ".subckt lbm_mixer vdd vss rfp rfn lo ifp ifn iref\n"
+            "nmodel vdd vss rfp rfn lo ifp ifn iref lbm_mixer_fitted\n"
+            f".model lbm_mixer_fitted lbm_mixer {values}\n"
+            ".ends\n")
+
+
+def run():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set") from None
+    simulate(folder, "fit", deck("benches/model/fit.sp", header, netlist))
+    simulate(folder, "switching", deck("benches/model/switching.sp", header, netlist))
+    parameters, figures = fitted(folder, vdd)
+    model = folder / "model.spice"
+    model.write_text(model_netlist(parameters, corner))
+    for bench in ("conversion", "twotone"):
+        simulate(folder / "model", bench, deck(f"benches/{bench}.sp", header, model=model))
+    simulate(folder / "transistors", "conversion", deck("benches/conversion.sp", header, netlist))
+    modelled = post.conversion(folder / "model")
+    transistors = post.conversion(folder / "transistors")
+    return {
+        "gain_error_db": abs(modelled["gain_db"] - transistors["gain_db"]),
+        "model_gain_db": modelled["gain_db"],
+        "transistor_gain_db": transistors["gain_db"],
+        "model_iip3_dbm": post.twotone(folder / "model")["iip3_dbm"],
+    } | figures
+
+
+def main(argv):
+    if argv:
+        print("usage: python3 -m lobandmixer.model", file=sys.stderr)
+        return 2
+    return post.report(run)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
