@@ -22,7 +22,7 @@ view = $(if $(filter schematic,$(VIEW)),--schematic,$(if $(filter extracted,$(VI
 inputs = setup netlist $(if $(filter extracted,$(VIEW)),pex)
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup netlist symbols picture tran twotone cmfb noise mc budget block test check layout lvs pex model datasheet clean
+.PHONY: setup netlist symbols picture tran twotone cmfb noise mc budget power block test check layout lvs pex model datasheet clean
 
 setup: build/.python
 
@@ -74,6 +74,22 @@ budget: setup netlist
 	} > $(budget_folder)/run.sp
 	cd $(budget_folder) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
 	cd $(budget_folder) && PYTHONPATH=$(CURDIR) SIGNOFF_DIR=$$PWD SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' header.spice) $(PYTHON) -m lobandmixer.post budget
+
+# Supply power of each block with the LO running, extracted core, outside the configuration like budget.
+power_folder = build/power/$(corner_name)
+
+power: setup netlist pex
+	@rm -rf $(power_folder) && mkdir -p $(power_folder)
+	$(PYTHON) tools/header.py $(corner_name) > $(power_folder)/header.spice
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(power_folder)/
+	{ head -1 benches/power.sp; echo .include header.spice; echo .include $(CURDIR)/$(MERGED); \
+	  for cell in lbm_gmbias lbm_load lbm_lobuf lbm_bias; do echo .include $(CURDIR)/build/netlist/$$cell.spice; done; \
+	  tail -n +2 benches/power.sp | sed -e 's#^\.include \.\./#.include $(CURDIR)/#'; \
+	} > $(power_folder)/run.sp
+	cd $(power_folder) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	@! grep -E '^(Error|error)' $(power_folder)/run.log
+	@grep -E '^[a-z]+_mw += ' $(power_folder)/run.log | awk '{print $$1, $$2, $$3}' | tee $(power_folder)/power.txt
+	@test $$(wc -l < $(power_folder)/power.txt) -eq 6 || { echo "$(power_folder)/run.log lacks a block's power"; exit 1; }
 
 # Block benches from the design of each cell, on the netlisted schematics: make block BENCH=lbm_gm CORNER=ss
 # PASSIVES=bcs or wcs puts the resistors and capacitors at the other end from the transistors.
