@@ -148,8 +148,16 @@ model: setup netlist pex $(OSDI)
 	signoff sim $(CONFIG) twotone compression --corner $(MODEL_CORNER) --samples 0 --out $(model_folder)/transistors
 	$(PYTHON) -m lobandmixer.sweeps $(model_folder) $(MODEL_CORNER)
 
-datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it"; exit 1
+# From a clean clone this runs the sign-off, the model's sweeps and the power run first.
+datasheet: build/signoff/lobandmixer/report.json build/signoff/lbm_core/report.json build/model/$(MODEL_CORNER)/sweeps.json
+	$(MAKE) power CORNER=tt
+	$(PYTHON) -m lobandmixer.datasheet
+
+build/signoff/lobandmixer/report.json build/signoff/lbm_core/report.json:
+	$(MAKE) check
+
+build/model/$(MODEL_CORNER)/sweeps.json:
+	$(MAKE) model
 
 clean:
 	rm -rf build

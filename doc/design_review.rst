@@ -90,7 +90,10 @@ and says where that run is still to come.
      - risks model_gain
      - Linear gain fitted on the extracted core at the corner's closed-loop operating point;
        leaf benches fit only the nonlinear terms.
-     - model bench: not built yet (listed in signoff/pending).
+     - model bench at three corners on the extraction: the model's gain within 0.04 to 0.08 dB of the
+       transistors' (model_gain). The fit also needed the core's short-circuit current and the IF
+       impedance with the LO running (doc/failures.rst). Not run: the fit from schematic blocks and with
+       d1's wire load moved by 10 %.
    * - 10
      - CI time counted to 105 to 140 CPU minutes.
      - risks landing
@@ -142,8 +145,10 @@ and says where that run is still to come.
      - breaks CI
      - The circuit fault goes into lbm_gmbias, which is still simulated as a schematic, and fails the
        replica loop's diode-current row; the layout fault goes into the Magic script. The model's fault
-       comes with the model.
-     - faults ``gmbias_inputs_swapped`` and ``substrate_ring_left_out``.
+       (one M4 copy with its gate on its drain) is patched into the schematic and the Magic script alike,
+       and the model has rows of its own at the specification's limits.
+     - faults ``gmbias_inputs_swapped``, ``substrate_ring_left_out`` and ``mirror_copy_diode`` (the last
+       caught by model_conv_gain).
    * - 17
      - dp already carries about 155 fF in its devices, so the mirror pole sits near 2 GHz and wiring on dp
        and sp costs gain at 900 MHz.

@@ -92,3 +92,28 @@ Benches
 - **Noise shares the raw reader refused.** The OSDI devices name several noise parts alike, and the raw
   reader rejects repeated names. The noise benches read their real-valued raw files with a small reader of
   their own that keeps the first of each name and checks the data's size.
+
+Model
+-----
+
+- **Model 0.78 dB below the transistors.** The first fit took the core's gain at 900 MHz as the current
+  through the meters into the bench's IF load. About 0.45 pF of the quad's drain capacitance sits inside the
+  core, so at 900 MHz part of the current never reached the meters, while in the running mixer that current
+  is commutated to 20 MHz like the rest (model 3.70 against 4.47 dB, slow_cold). The fit now holds the IF pins
+  at ground with 1 uF, which gives the short-circuit current: 6.92 against 6.00 mS.
+- **Then 0.5 to 0.6 dB above them.** With the short-circuit current the model read 4.95 dB with the IF
+  impedance of the pair on, and 5.10 dB with the frozen impedances averaged over the LO cycle. The quad's
+  source nodes carry charge from one IF pin to the other every half cycle, a shunt that no frozen state
+  shows: with the LO running the IF impedance is 773 ohm against 808 ohm with the pair on (slow_cold). The
+  switching run now drives a 20 MHz test current into the IF pins and the fit takes the impedance from it;
+  the model reads 4.56 against 4.47 dB.
+- **Switching fundamental above 4/pi.** The gain with the pair on peaks near a drive state of 0.8 and falls
+  1 % by state 1, so the share of the running drive, taken against state 1, went above 1 and no tanh could
+  match it. The fit now takes the share against its value at the drive's peak and moves that factor into
+  the model's transconductance.
+- **Both two-tone levels the same.** ``if $level eq high`` in the fit deck compared vectors, as in the cmfb
+  bench before; the two levels are now written out in turn.
+- **IM3 on a numerical floor.** At the benches' 10 ps steps and reltol 1e-4 the model's IM3 lines stood near
+  -95 dBV, so the sweep read IIP3 of -14 dBm at -40 dBm per tone. The sweeps run at 5 ps and reltol 1e-6,
+  where the line at -40 dBm reads -130 dBV against -131 from the fitted cubic.
+

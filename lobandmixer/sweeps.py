@@ -115,6 +115,7 @@ def sweep(folder, corner):
         "twotone": levels,
         "iip3_dbm": float(np.mean([level["iip3_dbm"] for level in small])),
         "compression": {"input_dbm": inputs, "gain_db": gains, "icp1db_dbm": intercept.compression_point(inputs, gains)},
+        "transistor_compression": {"input_dbm": measured_inputs, "gain_db": measured_gains},
         "transistor_spectrum_dbv": measured["spectrum_dbv"], "transistor_tone_dbm": measured["high"]["tone_dbm"],
         "spots": spots,
     }

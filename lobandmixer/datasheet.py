@@ -1,0 +1,376 @@
+import csv
+import datetime
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import waves
+from .waves import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGURATIONS = ("lobandmixer", "lbm_core")
+CORNERS = ("tt", "slow_cold", "fast_hot")
+MODEL_CORNER = "slow_cold"
+DOC = ROOT / "doc"
+
+# From the architecture's budgets and the design review's model error.
+BUDGET = {
+    "conv_gain": "6.4 dB at tt, at least 4.5 dB at fast_hot",
+    "iip3": "0 to +3 dBm",
+    "icp1db": "about -13 dBm",
+    "iip2": "above +40 dBm",
+    "cmfb_pm": "above 60 deg",
+    "power": "about 4.3 mW",
+    "model_gain": "0.2 dB",
+    "nf_ssb": "19 to 21 dB",
+}
+VIEW = {"model_conv_gain": "model", "model_iip3": "model", "model_gain": "model against extracted core"}
+
+PORTS = [
+    ("vdd, vss", "supply", "1.08 to 1.32 V"),
+    ("rfp, rfn", "input", "RF at 900 MHz, 100 ohm differential termination on chip, pins at 0 V DC"),
+    ("lo", "input", "LO clock at 880 MHz, CMOS levels (benches: a pulse behind 50 ohm with 30 ps edges)"),
+    ("ifp, ifn", "output", "IF at 20 MHz into 1 kohm per side to a floating midpoint and 1 pF per side"),
+    ("iref", "input", "50 uA reference current pushed into the pin"),
+]
+CONDITIONS = [
+    ("supply", "1.08 to 1.32 V"), ("temperature", "-40 to 85 C"), ("RF", "900 MHz"), ("LO", "880 MHz"),
+    ("IF", "20 MHz"), ("reference current", "50 uA"),
+    ("corners", "tt (tt, 1.2 V, 27 C); slow_cold (ss, 1.08 V, -40 C, wcs passives); fast_hot (ff, 1.32 V, 85 C, bcs passives)"),
+]
+
+
+def _rows(configuration):
+    """{row: its [[spec]] table} of a configuration and the files it includes."""
+    path = ROOT / "signoff" / f"{configuration}.toml"
+    tables = []
+    while path:
+        data = tomllib.loads(path.read_text())
+        tables.append(data)
+        path = ROOT / data["include"] if "include" in data else None
+    return {spec["name"]: spec for data in tables for spec in data.get("spec", [])}
+
+
+def _values(configuration):
+    path = ROOT / "build/signoff" / configuration / "spec/values.csv"
+    if not path.exists():
+        raise BenchError(f"{path} is missing: run signoff run signoff/{configuration}.toml (make check) first")
+    values = {}
+    with path.open() as file:
+        for record in csv.DictReader(file):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
+    return values
+
+
+def _report(configuration):
+    path = ROOT / "build/signoff" / configuration / "report.json"
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    return json.loads(path.read_text()), path
+
+
+def _limit(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g} {unit}".strip()
+    if "min" in spec:
+        return f"at least {spec['min']:g} {unit}".strip()
+    return f"at most {spec['max']:g} {unit}".strip()
+
+
+def _worst(spec, found):
+    """(value, where) nearest its limit."""
+    def margin(item):
+        value = item[1]
+        sides = ([value - spec["min"]] if "min" in spec else []) + ([spec["max"] - value] if "max" in spec else [])
+        return min(sides)
+    value = min(found, key=margin)
+    return value[1], value[0]
+
+
+def _met(spec, value):
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+
+
+def _number(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def row_table(pending):
+    lines = []
+    for configuration in CONFIGURATIONS:
+        rows, values = _rows(configuration), _values(configuration)
+        for name, spec in rows.items():
+            found = values.get(name)
+            limit = _limit(spec)
+            if not found:
+                status = "open: " + pending.get(f"{configuration}:spec:{name}", "no value in the run")
+                lines.append([name, spec.get("about", ""), limit, BUDGET.get(name, ""), "", "", "", status])
+                continue
+            value, where = _worst(spec, found)
+            numbers = [item[1] for item in found]
+            spread = f"{_number(min(numbers))} to {_number(max(numbers))}" if len(numbers) > 1 else ""
+            view = VIEW.get(name) or ("extracted" if configuration == "lbm_core" else "extracted core, other blocks schematic")
+            met = all(_met(spec, number) for number in numbers)
+            status = ("met" if met else "missed") + (", stretch" if spec.get("stretch") else "")
+            lines.append([name, spec.get("about", ""), limit, BUDGET.get(name, ""), f"{_number(value)} ({where})", spread, view, status])
+    return lines
+
+
+def _pending():
+    found = {}
+    for line in (ROOT / "signoff/pending").read_text().split("\n"):
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            found[key] = reason.strip()
+    return found
+
+
+def _power():
+    path = ROOT / "build/power/tt/power.txt"
+    if not path.exists():
+        raise BenchError(f"{path} is missing: run make power first")
+    blocks = {}
+    for line in path.read_text().split("\n"):
+        if line.strip():
+            name, _, value = line.split()
+            blocks[name.removesuffix("_mw")] = float(value)
+    if set(blocks) != {"core", "gmbias", "load", "lobuf", "bias", "reference"}:
+        raise BenchError(f"{path} holds {sorted(blocks)}")
+    return blocks
+
+
+def _bench_times(configuration):
+    """{bench: (runs, CPU-seconds)} from each run folder's file times: one run, one core."""
+    times = {}
+    for folder in sorted((ROOT / "build/signoff" / configuration / "spec").glob("*/*")):
+        if not folder.is_dir():
+            continue
+        files = [path for path in folder.rglob("*") if path.is_file()]
+        if len(files) < 2:
+            continue
+        stamps = [path.stat().st_mtime for path in files]
+        runs, seconds = times.get(folder.parent.name, (0, 0.0))
+        times[folder.parent.name] = (runs + 1, seconds + max(stamps) - min(stamps))
+    return times
+
+
+def _table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"] + ([f"   :widths: {widths}"] if widths else []) + [""]
+    for row in [header] + rows:
+        lines.append("   * - " + (str(row[0]) or " "))
+        lines.extend(f"     - {cell if str(cell) else ' '}" for cell in row[1:])
+    return "\n".join(lines)
+
+
+def plots(sweeps):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+    made = []
+    small = dict(figsize=(6.4, 3.8), dpi=110)
+
+    figure, axes = plot.subplots(**small)
+    compression = sweeps["compression"]
+    axes.plot(compression["input_dbm"], compression["gain_db"], label="model")
+    axes.plot(sweeps["transistor_compression"]["input_dbm"], sweeps["transistor_compression"]["gain_db"], "o", label="extracted transistors")
+    axes.axvline(compression["icp1db_dbm"], color="grey", linestyle=":")
+    axes.annotate(f"model: 1 dB at {compression['icp1db_dbm']:+.1f} dBm", (compression["icp1db_dbm"], compression["gain_db"][0] - 1),
+                  xytext=(-130, -30), textcoords="offset points", arrowprops={"arrowstyle": "->"})
+    axes.set(xlabel="available RF power (dBm)", ylabel="gain, EMF to IF line (dB)", title=f"Compression at {sweeps['corner']}")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    made.append(_save(figure, plot, "datasheet_compression.png"))
+
+    figure, axes = plot.subplots(**small)
+    levels = sweeps["twotone"]
+    tone = np.array([level["tone_dbm"] for level in levels])
+    axes.plot(tone, [level["fundamental_dbv"] for level in levels], label="fundamental, model")
+    axes.plot(tone, [level["im3_dbv"] for level in levels], label="IM3, model")
+    iip3 = sweeps["iip3_dbm"]
+    low = [level for level in levels if level["tone_dbm"] <= -20]
+    reference = float(np.mean([level["fundamental_dbv"] - level["tone_dbm"] for level in low]))
+    extended = np.linspace(-40, iip3 + 2, 50)
+    axes.plot(extended, extended + reference, ":", color="grey")
+    axes.plot(extended, 3 * extended - 2 * iip3 + reference, ":", color="grey")
+    axes.plot([iip3], [iip3 + reference], "kx")
+    axes.annotate(f"IIP3 {iip3:+.1f} dBm (model)", (iip3, iip3 + reference), xytext=(-150, 5), textcoords="offset points")
+    spots = [spot for spot in sweeps["spots"] if spot["bench"] == "twotone"]
+    axes.plot([spot["input_dbm"] for spot in spots], [spot["transistors"] for spot in spots], "o", color="C3", label="extracted transistors")
+    axes.set(xlabel="available power per tone (dBm)", ylabel="IF line (dBV)", title=f"Two tones at 900 and 905 MHz, {sweeps['corner']}")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    made.append(_save(figure, plot, "datasheet_intercept.png"))
+
+    figure, axes = plot.subplots(**small)
+    model_spectrum = next(level["spectrum_dbv"] for level in levels if level["spectrum_dbv"] and abs(level["tone_dbm"] + 20) < 0.5)
+    frequency = np.arange(len(model_spectrum)) * 5
+    axes.plot(frequency[1:21], sweeps["transistor_spectrum_dbv"][1:21], "o-", label="extracted transistors", markersize=4)
+    axes.plot(frequency[1:21], model_spectrum[1:21], "x--", label="model")
+    axes.set(xlabel="IF frequency (MHz)", ylabel="line (dBV)", ylim=(-160, 0),
+             title=f"IF spectrum, two tones at {sweeps['transistor_tone_dbm']:.0f} dBm each, {sweeps['corner']}")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    made.append(_save(figure, plot, "datasheet_spectrum.png"))
+
+    figure, (gain, phase) = plot.subplots(2, 1, sharex=True, figsize=(6.4, 5.2), dpi=110)
+    for state, label in (("state1", "pair on"), ("state0", "crossing"), ("state-1", "pair off")):
+        path = _one_file(ROOT / "build/signoff/lobandmixer/spec/cmfb/tt", f"cmfb_{state}.raw")
+        loop = waves.read(path, ["loop"], sweep="frequency")
+        gain.semilogx(loop["frequency"], 20 * np.log10(np.abs(loop["loop"])), label=label)
+        phase.semilogx(loop["frequency"], np.degrees(np.unwrap(np.angle(loop["loop"]))), label=label)
+    gain.axhline(0, color="grey", linewidth=0.8)
+    gain.set(ylabel="loop gain (dB)", title="CMFB loop gain at frozen LO states, tt")
+    phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
+    for axes in (gain, phase):
+        axes.grid(alpha=0.3, which="both")
+    gain.legend(fontsize=8)
+    made.append(_save(figure, plot, "datasheet_cmfb.png"))
+    return made
+
+
+def _one_file(folder, name):
+    path = folder / name
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    return path
+
+
+def _save(figure, plot, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name)
+    plot.close(figure)
+    return name
+
+
+def _commit():
+    done = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+def write():
+    pending = _pending()
+    rows = row_table(pending)
+    reports = {name: _report(name) for name in CONFIGURATIONS}
+    sweeps_path = ROOT / "build/model" / MODEL_CORNER / "sweeps.json"
+    if not sweeps_path.exists():
+        raise BenchError(f"{sweeps_path} is missing: run make model first")
+    sweeps = json.loads(sweeps_path.read_text())
+    power = _power()
+    area = reports["lbm_core"][0]["figures"].get("lbm_core.area_um2")
+    if area is None:
+        raise BenchError("the lbm_core run reports no area")
+    plots(sweeps)
+    run_dates = {name: datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+                 for name, (report, path) in reports.items()}
+    verdicts = {name: report["verdict"] for name, (report, _) in reports.items()}
+    times = [(f"{configuration}: {bench}", runs, seconds / 60) for configuration in CONFIGURATIONS
+             for bench, (runs, seconds) in sorted(_bench_times(configuration).items())]
+    total = sum(item[2] for item in times)
+    blocks = [("lbm_core: transconductor, mirrors and quad", power["core"]), ("lbm_gmbias: replica bias loop", power["gmbias"]),
+              ("lbm_load: IF load and CMFB", power["load"]), ("lbm_lobuf: LO buffer", power["lobuf"]),
+              ("lbm_bias", power["bias"]), ("reference current at the iref pin", power["reference"])]
+    spots = sweeps["spots"]
+    text = f"""..
+   Written by lobandmixer.datasheet (make datasheet); edit the generator, not this file.
+
+lobandmixer datasheet
+=====================
+
+lobandmixer is a double-balanced downconversion mixer for the 900 MHz receive path of a sub-GHz radio on IHP
+SG13G2 at 1.2 V. It is a current folded mirror mixer: the transconductor and the switching quad sit in
+separate branches joined by PMOS current mirrors with a ratio of 3, so no branch stacks more than two
+transistors. The transconductor, mirrors and quad are drawn and extracted (lbm_core); the replica bias loop,
+IF load with its common-mode loop, LO buffer and bias are transistor schematics. The IP has no digital logic:
+the LO buffer is transistor-level, so the sign-off's logic items (a self-checking bench, a reset test in
+Icarus, the OpenROAD flow and a logic fault) do not apply.
+
+Figures come from the `signoff run` of both configurations at commit {_commit()}
+(lobandmixer: {verdicts['lobandmixer']}, {run_dates['lobandmixer']}; lbm_core: {verdicts['lbm_core']},
+{run_dates['lbm_core']}), from `make model` ({sweeps['run']}) and from `make power` at tt.
+
+Ports
+-----
+
+{_table(["Pin", "Direction", "Description"], [list(port) for port in PORTS])}
+
+Operating conditions
+--------------------
+
+{_table(["Item", "Value"], [list(item) for item in CONDITIONS])}
+
+Rows against their limits
+-------------------------
+
+Worst is the value nearest the limit over the corners (and over the 16 mismatch samples for iip2). In
+signoff/lobandmixer.toml the core is its merged extraction and the other blocks their schematics with
+estimated wire loads; signoff/lbm_core.toml judges the core alone. The noise figure is an estimate from .noise
+at frozen LO states, since ngspice has no periodic noise analysis.
+
+{_table(["Row", "What", "Limit", "Budget", "Worst (where)", "Range", "View", "Status"], rows)}
+
+The model's own rows (model_conv_gain, model_iip3) hold the Verilog-A model to the specification's limits,
+since its fit follows any slip in the core. Against the transistors at {sweeps['corner']} (make model):
+
+{_table(["Bench", "Input (dBm)", "Figure", "Model", "Transistors", "Difference (dB)"],
+        [[spot['bench'], f"{spot['input_dbm']:.1f}", spot['figure'], f"{spot['model']:.2f}", f"{spot['transistors']:.2f}", f"{spot['difference_db']:+.2f}"] for spot in spots])}
+
+The model's conversion gain is fitted within 0.1 dB; its cubic comes from a two-tone with the pair fully on,
+so it leaves out the quad's distortion while it switches and reads IIP3 about 2 dB high, and its compression
+is softer than the transistors' above -10 dBm.
+
+Curves
+------
+
+.. image:: datasheet_compression.png
+
+.. image:: datasheet_intercept.png
+
+.. image:: datasheet_spectrum.png
+
+.. image:: datasheet_cmfb.png
+
+Power by block
+--------------
+
+Supply power of each block's vdd pin with the LO running and no RF, tt, extracted core (`make power`):
+
+{_table(["Block", "Power (mW)"], [[name, f"{value:.3f}"] for name, value in blocks] + [["total", f"{sum(power.values()):.3f}"]])}
+
+Area
+----
+
+The drawn core lbm_core is {area:.0f} um2 (57.8 x 106.5 um). The other blocks are not drawn yet.
+
+.. image:: lbm_core.png
+
+CPU time
+--------
+
+Each bench's runs, timed from the files of its run folders in the signoff run above (one core a run, with
+other runs beside it on the same machine); {total:.0f} CPU-minutes in all, faults not included.
+
+{_table(["Configuration: bench", "Runs", "CPU-minutes"], [[name, runs, f"{minutes:.1f}"] for name, runs, minutes in times])}
+"""
+    (DOC / "datasheet.rst").write_text(text)
+
+
+def main(argv):
+    if argv:
+        print("usage: python3 -m lobandmixer.datasheet", file=sys.stderr)
+        return 2
+    try:
+        write()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {DOC / 'datasheet.rst'} and its plots")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -45,7 +45,7 @@ no layout. The rows marked own are the project's, not the specification's.
 | cmfb_pm | at least 55 deg | 77.4 deg (tt) | 77.4 to 77.9 deg | cmfb | met, extracted core |
 | cmfb_cm | at most 50 mV | 3.37 mV (tt) | 2.38 to 3.37 mV | cmfb | met, extracted core |
 | power | at most 8 mW | 4.59 mW (tt) | | conversion | met, extracted core |
-| model_gain | at most 0.5 dB | | | model | not built yet |
+| model_gain | at most 0.5 dB | 0.085 dB (slow_cold) | 0.036 to 0.085 dB | model | met, model against extracted core |
 | nf_ssb, stretch | at most 15 dB | 24.5 dB (slow_cold), an estimate | 24.1 to 24.5 dB | noise | missed |
 | iip3_stretch | at least 0 dBm | +2.24 dBm (slow_cold) | | twotone | met, extracted core |
 | gm_loop_pm, own | at least 60 deg | 101.3 deg (fast_hot) | 101.3 to 110.4 deg | gm_loop | met |
@@ -53,6 +53,8 @@ no layout. The rows marked own are the project's, not the specification's.
 | gm_diode, own | 150 to 260 uA | 198 uA (slow_cold) | 198 to 213 uA | gm_loop | met |
 | lobuf_loop_pm, own | at least 60 deg | 86.3 deg (tt) | 86.3 to 88.5 deg | lobuf_loop | met |
 | lobuf_startup, own | at most 1 mV | below 1 uV | | lobuf_loop | met |
+| model_conv_gain, own | 3 to 12 dB | 4.56 dB (slow_cold) | 4.56 to 5.55 dB | model | met, model |
+| model_iip3, own | at least -5 dBm | +4.48 dBm (slow_cold) | +4.48 to +6.47 dBm | model | met, model |
 
 The loop benches load lbm_gmbias and lbm_lobuf with the extracted core. The trim current of the CMFB stays
 between 118 and 162 uA per side of its 0 to 250 uA range with the pair on (cmfb, three corners). On the
@@ -69,6 +71,32 @@ signoff/lbm_core.toml judges the core alone and signs off (SIGNOFF PASS):
 | fault substrate_ring_left_out | caught | caught by lu_b |
 
 The core is 57.8 x 106.5 um (6156 um2). `signoff/pending` lists all that is open.
+
+## Model
+
+model/lbm_mixer.va is a Verilog-A model with lbm_mixer's pins, compiled by OpenVAF into
+build/model/lbm_mixer.osdi, which the configuration loads. It is a tanh-switched multiplier: the differential
+RF voltage v at the pins goes through v + a2 v^2 + a3 v^3 (held at the cubic's peak beyond it), is multiplied
+by gm and by tanh((lo - lo_threshold)/lo_slope), and drives the IF pins, each with r_out to v_cm and c_out
+to vss; the RF input is r_in with c_in, the supply a constant current. The model bench (lobandmixer.model)
+fits it at each corner from runs of the transistors through the netlist that signoff simulates:
+
+| parameter | from | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gm | frozen LO, pair on, IF pins held at ground, .ac at 900 MHz on the extracted core, CMFB closed | 7.33 mS | 6.92 mS | 7.81 mS |
+| a3 | the same circuit, two tones at 900 and 905 MHz at -20 and -23 dBm, IM3 against the fundamental | -1.63 /V^2 | -2.19 /V^2 | -1.63 /V^2 |
+| a2 | the same, the 5 MHz product read through the 900 MHz transfer | 0.0007 /V | 0.0011 /V | 0.0004 /V |
+| lo_slope | the quad's share of the gain at 13 frozen gate drives, along the gate drive of a running LO (0.99 of a square's fundamental), matched by the tanh with the bench's LO pulse | 192 mV | 185 mV | 210 mV |
+| r_out, c_out | IF impedance with the LO running, from a 20 MHz test current, less the bench's load | 632 ohm, 362 fF | 632 ohm, 414 fF | 622 ohm, 316 fF |
+| r_in, c_in | input admittance at 900 MHz, pair on | 99 ohm, 47 fF | 108 ohm, 47 fF | 91 ohm, 47 fF |
+
+The bench then runs the conversion bench on the model and on the transistors and prints the difference
+(model_gain), and the two-tone bench on the model for its own IIP3 row. The model's gain and IIP3 have rows
+of their own at the specification's limits, since a slip in the core moves the fit with it (the fault
+mirror_copy_diode). The model's cubic comes from the pair fully on, so it leaves out the quad's distortion
+while it switches: its IIP3 is 2.2 to 3.0 dB above the transistors', and its compression is softer above
+-10 dBm. `make model` runs the long sweeps on the model at slow_cold with the transistors' spot points
+(doc/model.rst), and `make datasheet` writes doc/datasheet.rst and its plots.
 
 ## Bench CPU time
 
@@ -131,14 +159,21 @@ and run pass 10 um.
 |---|---|---|
 | gmbias_inputs_swapped | lbm_gmbias's sensing amplifier with its inputs swapped | gm_diode (the loop latches, the diode current falls to 0) |
 | substrate_ring_left_out | the tie ring around M1/M2 left out of the Magic script | lu_b of signoff/lbm_core.toml (14 N+ areas out of reach) |
+| mirror_copy_diode | one of M4's three copies with its gate on its drain sp, in the schematic and the Magic script | model_conv_gain (the model's gain falls below 3 dB with the transistors') |
 
 Each is a patch in tests/faults/ that signoff applies to a copy; its first lines say that it is a deliberate
-test bug. The model's fault comes with the model.
+test bug. The conversion bench on the faulty extraction gave 2.55, 2.66 and 2.77 dB at tt, slow_cold and
+fast_hot, and lbm_core's core_gain -6.21 to -6.85 dB, so conv_gain and core_gain would catch it too.
+
+## Logic
+
+The IP has no digital logic: the LO buffer is transistor-level. The sign-off's logic items (a self-checking
+bench, the Icarus reset test, the OpenROAD flow and the logic fault) do not apply.
 
 ## Set-up
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout's Python module
-(installed by pip), Python 3.11 with pip, GNU make and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only
+(installed by pip), OpenVAF, Python 3.11 with pip, GNU make and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 On a fresh machine two commands do all the set-up:
 
@@ -173,11 +208,13 @@ On a fresh machine two commands do all the set-up:
 | `make picture` | doc/lbm_core.png from the GDS |
 | `make symbols` | the block symbols that lbm_core.sch places, made by xschem |
 | `make block BENCH=lbm_gm CORNER=ss PASSIVES=bcs` | a block bench from benches/blocks, outside signoff |
+| `make model` | the model's fit and the transistors' two-tone and compression at slow_cold (MODEL_CORNER), then the model's long sweeps against them into doc/model.rst |
+| `make power` | each block's supply power with the LO running at tt, outside signoff |
+| `make datasheet` | doc/datasheet.rst and its plots from the last signoff run, make model and make power (it runs them first where their results are missing) |
 | `make test` | pytest |
 | `make check` | pytest, then `signoff run` on signoff/lbm_core.toml and signoff/lobandmixer.toml |
 
-VIEW is `extracted` (the merged extraction of the core) unless set to `schematic`. `make model` and `make
-datasheet` fail with a message until the model exists; `signoff/pending` lists them.
+VIEW is `extracted` (the merged extraction of the core) unless set to `schematic`.
 
 ## Files
 
@@ -186,12 +223,13 @@ datasheet` fail with a message until the model exists; `signoff/pending` lists t
 | cells/ | the xschem schematics: lbm_core and the blocks it places (lbm_gm, lbm_mirror, lbm_quad, with their symbols), lbm_gmbias, lbm_load, lbm_lobuf, lbm_bias |
 | layout/ | the Magic script that draws lbm_core |
 | spice/ | the hand-written top level lbm_mixer and its estimated wire loads |
+| model/ | the Verilog-A model of the mixer |
 | benches/ | the ngspice decks that signoff runs; blocks/ holds the block benches used while designing |
-| lobandmixer/ | the spectrum, intercept, stability and noise code run as the benches' post scripts, and the finger merge of the extraction |
+| lobandmixer/ | the spectrum, intercept, stability and noise code run as the benches' post scripts, the finger merge of the extraction, the model's fit and sweeps, and the datasheet's writer |
 | signoff/ | both configurations, the locked limits and the pending list |
 | tests/ | pytest for the Python package and the layout rule script; cases/ draws the rule script's test layouts, faults/ holds the planted faults |
 | tools/ | the corner header for block benches, the script that writes lbm_lobuf.sch from its device table, the layout rule script, the EXTBlock step and the layout picture |
-| doc/ | design review, design failures, attempts at unmet rows, runs at the corners' crossings |
+| doc/ | design review, design failures, attempts at unmet rows, runs at the corners' crossings, the model's sweeps and the datasheet (both written by make, with their plots) |
 
 The raw files of ngspice are read with spicelib, which fails on a truncated file as the benches need. The
 noise runs name several parts of one OSDI device alike, which spicelib refuses, so those real-valued files are
