@@ -46,7 +46,7 @@ no layout. The rows marked own are the project's, not the specification's.
 | cmfb_cm | at most 50 mV | 3.37 mV (tt) | 2.38 to 3.37 mV | cmfb | met, extracted core |
 | power | at most 8 mW | 4.59 mW (tt) | | conversion | met, extracted core |
 | model_gain | at most 0.5 dB | 0.085 dB (slow_cold) | 0.036 to 0.085 dB | model | met, model against extracted core |
-| nf_ssb, stretch | at most 15 dB | 24.5 dB (slow_cold), an estimate | 24.1 to 24.5 dB | noise | missed |
+| nf_ssb, stretch | at most 15 dB | 24.5 dB (slow_cold), an estimate | 24.1 to 24.5 dB | noise | missed; out of reach after three attempts (doc/attempts.rst) |
 | iip3_stretch | at least 0 dBm | +2.24 dBm (slow_cold) | | twotone | met, extracted core |
 | gm_loop_pm, own | at least 60 deg | 101.3 deg (fast_hot) | 101.3 to 110.4 deg | gm_loop | met |
 | gm_startup, own | at most 1 mV | below 1 uV | | gm_loop | met |
