@@ -99,8 +99,9 @@ and says where that run is still to come.
      - risks landing
      - Compression stepped every 50 ns in one run; faults aimed at rows of one short run; bench
        CPU times recorded in the README.
-     - ``signoff run`` with per-bench times in the README (16.7 minutes and 119 CPU-minutes on 8 cores
-       with the extracted core, faults included); the run pinned to 2 cores is still to come.
+     - ``signoff run`` with per-bench times in the README: 23.2 minutes and about 146 CPU-minutes on 8
+       cores with the extracted core, the model bench and the three faults. Not run: the run pinned to 2
+       cores; by the CPU-minutes it would take about 75 minutes.
    * - 11
      - The LO buffer draws about 0.9 mA, not 0.5 mA, and the bias about 0.28 mA.
      - minor

@@ -52,7 +52,7 @@ def _rows(configuration):
         data = tomllib.loads(path.read_text())
         tables.append(data)
         path = ROOT / data["include"] if "include" in data else None
-    return {spec["name"]: spec for data in tables for spec in data.get("spec", [])}
+    return {spec["name"]: spec for data in reversed(tables) for spec in data.get("spec", [])}
 
 
 def _values(configuration):
@@ -113,11 +113,12 @@ def row_table(pending):
                 continue
             value, where = _worst(spec, found)
             numbers = [item[1] for item in found]
-            spread = f"{_number(min(numbers))} to {_number(max(numbers))}" if len(numbers) > 1 else ""
+            unit = f" {spec['unit']}" if spec.get("unit") else ""
+            spread = f"{_number(min(numbers))} to {_number(max(numbers))}{unit}" if len(numbers) > 1 else ""
             view = VIEW.get(name) or ("extracted" if configuration == "lbm_core" else "extracted core, other blocks schematic")
             met = all(_met(spec, number) for number in numbers)
             status = ("met" if met else "missed") + (", stretch" if spec.get("stretch") else "")
-            lines.append([name, spec.get("about", ""), limit, BUDGET.get(name, ""), f"{_number(value)} ({where})", spread, view, status])
+            lines.append([name, spec.get("about", ""), limit, BUDGET.get(name, ""), f"{_number(value)}{unit} ({where})", spread, view, status])
     return lines
 
 
@@ -337,7 +338,8 @@ Curves
 Power by block
 --------------
 
-Supply power of each block's vdd pin with the LO running and no RF, tt, extracted core (`make power`):
+Supply power of each block's vdd pin with the LO running and no RF, tt, extracted core (`make power`).
+lbm_bias only sinks: the currents it sets are drawn through the other blocks' own vdd pins.
 
 {_table(["Block", "Power (mW)"], [[name, f"{value:.3f}"] for name, value in blocks] + [["total", f"{sum(power.values()):.3f}"]])}
 

@@ -32,7 +32,9 @@ clone of this commit, at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V
 fast_hot (ff, 1.32 V, 85 C, bcs passives). In signoff/lobandmixer.toml the drawn core lbm_core is simulated
 from its merged extraction (see Drawn core), and lbm_gmbias, lbm_load, lbm_lobuf and lbm_bias from their
 schematics with estimated wire loads; signoff labels such a run "schematic" because those four blocks have
-no layout. The rows marked own are the project's, not the specification's.
+no layout. The rows marked own are the project's, not the specification's. Both configurations end in
+SIGNOFF PASS; the stretch row nf_ssb is printed as missed, which gates nothing, and stands in
+`signoff/pending`. The datasheet (doc/datasheet.rst) holds the same figures with the model's curves.
 
 | row | limit | worst (corner) | range | bench | status |
 |---|---|---|---|---|---|
@@ -100,18 +102,21 @@ while it switches: its IIP3 is 2.2 to 3.0 dB above the transistors', and its com
 
 ## Bench CPU time
 
-Each figure is the time of one run on one core while eight ran at once, from the `signoff run` of `.ci/run`
-on a clean clone, with the core's merged extraction. The whole `.ci/run` took 16.7 minutes on 8 cores and
-119 CPU-minutes, faults included, so a 2-core machine needs about an hour.
+Each figure is the time of the runs on one core each while eight ran at once, taken from the file times of
+each run folder of the `signoff run` that `.ci/run` made on a clean clone, with the core's merged extraction.
+The whole `.ci/run` took 23.2 minutes on 8 cores and about 146 CPU-minutes, faults included, so a 2-core
+machine needs about 75 minutes.
 
-| bench | runs | time of one run | CPU-minutes |
+| bench | runs | mean time of one run | CPU-minutes |
 |---|---|---|---|
-| conversion | 3 | 106 to 118 s | 5.6 |
-| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 241 to 322 s | 92.6 |
-| compression (13 levels of 50 ns) | 3 | 199 to 248 s | 11.5 |
-| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 132 to 183 s | 8.0 |
-| noise | 3 | 1 to 2 s | 0.1 |
-| gm_loop, lobuf_loop | 3 each | 5 to 6 s, 12 to 16 s | 1.0 |
+| conversion | 3 | 125 s | 6.2 |
+| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 291 s | 92.0 |
+| compression (13 levels of 50 ns) | 3 | 256 s | 12.8 |
+| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 171 s | 8.5 |
+| model (fit runs, a transistor conversion, the model's conversion and two-tone) | 3 | 230 s | 11.5 |
+| noise | 3 | 2 s | 0.1 |
+| gm_loop, lobuf_loop | 3 each | 7 s, 12 s | 1.0 |
+| faults of lobandmixer (mirror_copy_diode reruns the model bench at three corners) | | 268 s of wall time | about 13 |
 | lbm_core: DRC, LVS, core_gain, layout_rules, its fault | once | 17 s in all | 0.3 |
 
 Magic's netlist with every finger a device of its own would run about 3.4 times slower. The merged netlist
