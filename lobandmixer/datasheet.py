@@ -160,7 +160,7 @@ def _bench_times(configuration):
     return times
 
 
-def _table(header, rows, widths=None):
+def rst_table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"] + ([f"   :widths: {widths}"] if widths else []) + [""]
     for row in [header] + rows:
         lines.append("   * - " + (str(row[0]) or " "))
@@ -297,12 +297,12 @@ Figures come from the `signoff run` of both configurations at commit {_commit()}
 Ports
 -----
 
-{_table(["Pin", "Direction", "Description"], [list(port) for port in PORTS])}
+{rst_table(["Pin", "Direction", "Description"], [list(port) for port in PORTS])}
 
 Operating conditions
 --------------------
 
-{_table(["Item", "Value"], [list(item) for item in CONDITIONS])}
+{rst_table(["Item", "Value"], [list(item) for item in CONDITIONS])}
 
 Rows against their limits
 -------------------------
@@ -312,12 +312,12 @@ signoff/lobandmixer.toml the core is its merged extraction and the other blocks 
 estimated wire loads; signoff/lbm_core.toml judges the core alone. The noise figure is an estimate from .noise
 at frozen LO states, since ngspice has no periodic noise analysis.
 
-{_table(["Row", "What", "Limit", "Budget", "Worst (where)", "Range", "View", "Status"], rows)}
+{rst_table(["Row", "What", "Limit", "Budget", "Worst (where)", "Range", "View", "Status"], rows)}
 
 The model's own rows (model_conv_gain, model_iip3) hold the Verilog-A model to the specification's limits,
 since its fit follows any slip in the core. Against the transistors at {sweeps['corner']} (make model):
 
-{_table(["Bench", "Input (dBm)", "Figure", "Model", "Transistors", "Difference (dB)"],
+{rst_table(["Bench", "Input (dBm)", "Figure", "Model", "Transistors", "Difference (dB)"],
         [[spot['bench'], f"{spot['input_dbm']:.1f}", spot['figure'], f"{spot['model']:.2f}", f"{spot['transistors']:.2f}", f"{spot['difference_db']:+.2f}"] for spot in spots])}
 
 The model's conversion gain is fitted within 0.1 dB; its cubic comes from a two-tone with the pair fully on,
@@ -341,7 +341,7 @@ Power by block
 Supply power of each block's vdd pin with the LO running and no RF, tt, extracted core (`make power`).
 lbm_bias only sinks: the currents it sets are drawn through the other blocks' own vdd pins.
 
-{_table(["Block", "Power (mW)"], [[name, f"{value:.3f}"] for name, value in blocks] + [["total", f"{sum(power.values()):.3f}"]])}
+{rst_table(["Block", "Power (mW)"], [[name, f"{value:.3f}"] for name, value in blocks] + [["total", f"{sum(power.values()):.3f}"]])}
 
 Area
 ----
@@ -356,7 +356,7 @@ CPU time
 Each bench's runs, timed from the files of its run folders in the signoff run above (one core a run, with
 other runs beside it on the same machine); {total:.0f} CPU-minutes in all, faults not included.
 
-{_table(["Configuration: bench", "Runs", "CPU-minutes"], [[name, runs, f"{minutes:.1f}"] for name, runs, minutes in times])}
+{rst_table(["Configuration: bench", "Runs", "CPU-minutes"], [[name, runs, f"{minutes:.1f}"] for name, runs, minutes in times])}
 """
     (DOC / "datasheet.rst").write_text(text)
 

@@ -1,5 +1,6 @@
 import numpy as np
 
+from .spectrum import index, phasors
 from .waves import BenchError, uniform
 
 TONES = (900e6, 905e6)
@@ -8,27 +9,12 @@ FILTER_OHMS = 2000.0
 FILTER_FARADS = 0.5e-12
 
 
-def phasors(time, values, start, length, points):
-    """Complex peak amplitude of every line on the window's grid: a*cos(w*t + p) reads a*exp(j*p)."""
-    samples = uniform(time, values, start, length, points)
-    lines = np.fft.rfft(samples) * 2 / points
-    lines[0] /= 2
-    return lines
-
-
-def _bin(frequency, length):
-    where = frequency * length
-    if abs(where - round(where)) > 1e-6:
-        raise BenchError(f"{frequency / 1e6:g} MHz is off the grid of a {length * 1e9:g} ns window")
-    return int(round(where))
-
-
 def tone_lines(time, pins, output, start, length, points=6000):
     """The pin tones and the output's fundamentals, IM3 and IM2 lines of a two-tone at 900 and 905 MHz."""
     first, second = TONES
     spacing = second - first
     inputs, outputs = phasors(time, pins, start, length, points), phasors(time, output, start, length, points)
-    take = lambda lines, frequency: complex(lines[_bin(frequency, length)])
+    take = lambda lines, frequency: complex(lines[index(frequency, length)])
     return {
         "pin_first": take(inputs, first), "pin_second": take(inputs, second),
         "first": take(outputs, first), "second": take(outputs, second),
@@ -117,7 +103,7 @@ def transistor_switching(time, drive, swing, table, period, cycles=20):
 
 def impedance(time, voltage, current, start, length, frequency, points=5000):
     """Voltage over current at one frequency on the window's grid."""
-    where = _bin(frequency, length)
+    where = index(frequency, length)
     through = phasors(time, current, start, length, points)[where]
     if abs(through) == 0:
         raise BenchError(f"no current at {frequency / 1e6:g} MHz")

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -82,13 +81,7 @@ def run(name):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     (folder / "probe.spice").write_text(probe_cell(netlist.read_text(), cell, device, net))
     body = (ROOT / f"benches/{name}_loop.sp").read_text().split("\n", 1)[1]
-    deck = folder / "loop.sp"
-    deck.write_text(f"* {cell} loop\n.include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n.include probe.spice\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {errors[:2]}; see {folder / 'loop.log'}")
+    waves.simulate(folder, "loop", f"* {cell} loop\n.include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n.include probe.spice\n{body}\n.end\n")
     return figures(folder, extra)
 
 

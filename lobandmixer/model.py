@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,17 +32,6 @@ def deck(bench, header, netlist=None, model=None):
             line = f".include {model if model and target.name == 'lbm_mixer.spice' else target}"
         lines.append(line)
     return "\n".join(lines) + "\n.end\n"
-
-
-def simulate(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.split("\n") if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
-    if done.returncode or failed:
-        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {failed[:2]}; see {folder / name}.log")
 
 
 def fitted(folder, vdd):
@@ -79,7 +67,7 @@ def fitted(folder, vdd):
     }
     figures = {
         "gm_ms": parameters["gm"] * 1e3, "tone_gm_ms": tone_gain * 1e3, "a2_per_v": a2, "a3_per_v2": a3,
-        "im3_phase_deg": phase, "block_iip3_dbm": fit.input_ip3(a3, r_in), "switching_efficiency": switching / (4 / 3.141592653589793), "driven_share": held,
+        "im3_phase_deg": phase, "block_iip3_dbm": fit.input_ip3(a3, r_in), "switching_efficiency": switching / (4 / np.pi), "driven_share": held,
         "lo_slope_mv": parameters["lo_slope"] * 1e3, "r_in_ohm": r_in, "c_in_ff": c_in * 1e15,
         "r_out_ohm": r_out, "c_out_ff": c_out * 1e15, "v_cm_v": parameters["v_cm"],
     }
@@ -102,14 +90,14 @@ def run():
         vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         raise BenchError(f"{missing} is not set") from None
-    simulate(folder, "fit", deck("benches/model/fit.sp", header, netlist))
-    simulate(folder, "switching", deck("benches/model/switching.sp", header, netlist))
+    waves.simulate(folder, "fit", deck("benches/model/fit.sp", header, netlist))
+    waves.simulate(folder, "switching", deck("benches/model/switching.sp", header, netlist))
     parameters, figures = fitted(folder, vdd)
     model = folder / "model.spice"
     model.write_text(model_netlist(parameters, corner))
     for bench in ("conversion", "twotone"):
-        simulate(folder / "model", bench, deck(f"benches/{bench}.sp", header, model=model))
-    simulate(folder / "transistors", "conversion", deck("benches/conversion.sp", header, netlist))
+        waves.simulate(folder / "model", bench, deck(f"benches/{bench}.sp", header, model=model))
+    waves.simulate(folder / "transistors", "conversion", deck("benches/conversion.sp", header, netlist))
     modelled = post.conversion(folder / "model")
     transistors = post.conversion(folder / "transistors")
     return {

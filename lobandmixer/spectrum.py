@@ -7,17 +7,23 @@ GRID = 1 / WINDOW
 POINTS = 4000
 
 
-def lines(time, values, start, length=WINDOW, points=POINTS, reference=None):
-    """Peak amplitude of every line on the window's grid, from a rectangular window.
+def phasors(time, values, start, length=WINDOW, points=POINTS, reference=None):
+    """Complex peak amplitude of every line on the window's grid, from a rectangular window: a*cos(w*t + p)
+    reads a*exp(j*p).
 
     reference, a (time, values) pair from the same bench with no RF, is taken off first: its DC, LO feedthrough
     and the tail of the coupling networks' start-up then drop out of the bins."""
     samples = uniform(time, values, start, length, points)
     if reference is not None:
         samples = samples - uniform(*reference, start, length, points)
-    amplitudes = np.abs(np.fft.rfft(samples)) * 2 / points
-    amplitudes[0] /= 2
-    return amplitudes
+    lines = np.fft.rfft(samples) * 2 / points
+    lines[0] /= 2
+    return lines
+
+
+def lines(time, values, start, length=WINDOW, points=POINTS, reference=None):
+    """Peak amplitude of every line on the window's grid."""
+    return np.abs(phasors(time, values, start, length, points, reference))
 
 
 def index(frequency, length=WINDOW):

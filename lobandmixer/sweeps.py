@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import intercept, model, post, spectrum, waves
+from .datasheet import rst_table
 from .waves import BenchError
 
 ROOT = model.ROOT
@@ -81,17 +82,17 @@ def sweep(folder, corner):
     levels = []
     for tone in TONES:
         place = runs / f"twotone_{tone}"
-        model.simulate(place, "twotone", re.sub(r"(?m)^\.param ptone=-20$", f".param ptone={tone}", deck))
+        waves.simulate(place, "twotone", re.sub(r"(?m)^\.param ptone=-20$", f".param ptone={tone}", deck))
         lines = twotone_lines(place)
         high = lines["high"]
         levels.append({"tone_dbm": high["tone_dbm"], "fundamental_dbv": _fundamental(high), "im3_dbv": _im3(high),
                        "iip3_dbm": intercept.third_order(high["tone_dbm"], _fundamental(high), _im3(high)),
                        "spectrum_dbv": lines["spectrum_dbv"] if tone in SPECTRA else None})
-    model.simulate(runs / "compression", "compression", fine(model.deck("benches/model/compression_sweep.sp", header, model=netlist)))
+    waves.simulate(runs / "compression", "compression", fine(model.deck("benches/model/compression_sweep.sp", header, model=netlist)))
     inputs, gains = post.compression_gains(runs / "compression")
-    model.simulate(runs / "compression_bench", "compression", fine(model.deck("benches/compression.sp", header, model=netlist)))
+    waves.simulate(runs / "compression_bench", "compression", fine(model.deck("benches/compression.sp", header, model=netlist)))
     bench_inputs, bench_gains = post.compression_gains(runs / "compression_bench")
-    model.simulate(runs / "twotone_bench", "twotone", deck)
+    waves.simulate(runs / "twotone_bench", "twotone", deck)
     modelled = twotone_lines(runs / "twotone_bench")
     transistors_folder = folder / "transistors"
     measured = twotone_lines(_one(transistors_folder, f"spec/twotone/{corner}"))
@@ -121,14 +122,6 @@ def sweep(folder, corner):
     }
 
 
-def _table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append("   * - " + row[0])
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return "\n".join(lines)
-
-
 def write_doc(results, path=DOC):
     levels = results["twotone"]
     compression = results["compression"]
@@ -149,7 +142,7 @@ Two-tone sweep
 Tones at 900 and 905 MHz, each at the available power given, the 200 ns window of the twotone bench. The
 intercept from the levels at or below -20 dBm per tone is {results['iip3_dbm']:+.2f} dBm.
 
-{_table(["Tone (dBm)", "Fundamental (dBV)", "IM3 (dBV)", "IIP3 (dBm)"],
+{rst_table(["Tone (dBm)", "Fundamental (dBV)", "IM3 (dBV)", "IIP3 (dBm)"],
         [[f"{level['tone_dbm']:.1f}", f"{level['fundamental_dbv']:.2f}", f"{level['im3_dbv']:.2f}", f"{level['iip3_dbm']:+.2f}"] for level in levels])}
 
 Compression
@@ -158,12 +151,12 @@ Compression
 Gain from the source's EMF to the 20 MHz line, one IF period a step. The 1 dB point is
 {compression['icp1db_dbm']:+.2f} dBm.
 
-{_table(["Input (dBm)", "Gain (dB)"], [[f"{a:.1f}", f"{b:.2f}"] for a, b in zip(compression['input_dbm'], compression['gain_db'])])}
+{rst_table(["Input (dBm)", "Gain (dB)"], [[f"{a:.1f}", f"{b:.2f}"] for a, b in zip(compression['input_dbm'], compression['gain_db'])])}
 
 Spot points against the transistors
 -----------------------------------
 
-{_table(["Bench", "Input (dBm)", "Figure", "Model", "Transistors", "Model less transistors (dB)"],
+{rst_table(["Bench", "Input (dBm)", "Figure", "Model", "Transistors", "Model less transistors (dB)"],
         [[spot['bench'], f"{spot['input_dbm']:.1f}", spot['figure'], f"{spot['model']:.2f}", f"{spot['transistors']:.2f}", f"{spot['difference_db']:+.2f}"] for spot in results['spots']])}
 
 The model is fitted with the pair fully on, so the quad's own distortion while it switches is not in its

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -95,3 +96,15 @@ def dbm(volts_peak_differential, source_ohms=100.0):
 def emf(power_dbm, source_ohms=100.0):
     """The differential peak EMF that makes this available power."""
     return math.sqrt(8 * source_ohms * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def simulate(folder, name, text):
+    """Write text as folder/name.sp and run it in ngspice; its log is name.log, and an error line fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.split("\n") if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line]
+    if done.returncode or failed:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {failed[:2]}; see {folder / name}.log")
