@@ -116,4 +116,10 @@ Model
 - **IM3 on a numerical floor.** At the benches' 10 ps steps and reltol 1e-4 the model's IM3 lines stood near
   -95 dBV, so the sweep read IIP3 of -14 dBm at -40 dBm per tone. The sweeps run at 5 ps and reltol 1e-6,
   where the line at -40 dBm reads -130 dBV against -131 from the fitted cubic.
-
+- **Time that did not run forward.** At 2 ps steps ngspice wrote repeated time points into the model's
+  two-tone raw file, which the reader refuses; 5 ps steps do not.
+- **Power by block not printed.** ``par()`` expressions work in a deck's ``.meas`` but not in ``meas`` inside
+  ``.control``; the power bench forms each block's power with ``let`` and averages that.
+- **Stale core netlist.** lbm_core's netlist holds its blocks inline, but make rebuilt it only when
+  lbm_core.sch changed, so a patch to lbm_mirror.sch reached LVS as a mismatch. Every netlist now depends on
+  every schematic.

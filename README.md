@@ -81,7 +81,8 @@ build/model/lbm_mixer.osdi, which the configuration loads. It is a tanh-switched
 RF voltage v at the pins goes through v + a2 v^2 + a3 v^3 (held at the cubic's peak beyond it), is multiplied
 by gm and by tanh((lo - lo_threshold)/lo_slope), and drives the IF pins, each with r_out to v_cm and c_out
 to vss; the RF input is r_in with c_in, the supply a constant current. The model bench (lobandmixer.model)
-fits it at each corner from runs of the transistors through the netlist that signoff simulates:
+fits it at each corner from runs of the transistors through the netlist that signoff simulates. The fitted
+values below are those the model bench printed in the signoff run of the Results (extracted core):
 
 | parameter | from | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -167,7 +168,7 @@ and run pass 10 um.
 | mirror_copy_diode | one of M4's three copies with its gate on its drain sp, in the schematic and the Magic script | model_conv_gain (the model's gain falls below 3 dB with the transistors') |
 
 Each is a patch in tests/faults/ that signoff applies to a copy; its first lines say that it is a deliberate
-test bug. The conversion bench on the faulty extraction gave 2.55, 2.66 and 2.77 dB at tt, slow_cold and
+test bug. With the patch applied, `signoff sim` of the conversion bench on the faulty extraction gave 2.55, 2.66 and 2.77 dB at tt, slow_cold and
 fast_hot, and lbm_core's core_gain -6.21 to -6.85 dB, so conv_gain and core_gain would catch it too.
 
 ## Logic
