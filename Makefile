@@ -6,20 +6,25 @@ VIEW ?= extracted
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT := build/layout/lbm_core.gds
-EXTRACTED := build/extracted/lbm_core.spice
-MERGED := build/extracted/lbm_core_merged.spice
+DRAWN := $(filter-out lbm_mixer,$(basename $(notdir $(wildcard layout/lbm_*.tcl))))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+MERGED := $(DRAWN:%=build/extracted/%_merged.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI := build/model/lbm_mixer.osdi
 MODEL_CORNER ?= slow_cold
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-# CORNER takes the process (tt, ss, ff) or a corner's name; VDD and TEMP move it off its own.
+# CORNER takes the process (tt, ss, ff) or a corner's name; VDD and TEMP move it off its own, within what the
+# kit's models cover: thin-oxide VGS up to 1.65 V and -40 to 125 C ("SG13G2 Process Specification", section 2).
+$(if $(VDD),$(if $(shell awk 'BEGIN { exit !($(VDD) + 0 > 0 && $(VDD) + 0 <= 1.65) }' 2>/dev/null && echo ok),,$(error VDD=$(VDD) is outside 0 to 1.65 V, where the kit's thin-oxide models hold)))
+$(if $(TEMP),$(if $(shell awk 'BEGIN { exit !($(TEMP) + 0 >= -40 && $(TEMP) + 0 <= 125) }' 2>/dev/null && echo ok),,$(error TEMP=$(TEMP) is outside -40 to 125 C, where the kit's models hold)))
 corner_name = $(or $(filter tt slow_cold fast_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot),$(error CORNER=$(CORNER) is none of tt ss ff slow_cold fast_hot))
 conditions = --corner $(corner_name) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 view = $(if $(filter schematic,$(VIEW)),--schematic,$(if $(filter extracted,$(VIEW)),,$(error VIEW=$(VIEW) is neither schematic nor extracted)))
-inputs = setup netlist $(if $(filter extracted,$(VIEW)),pex)
+inputs = setup netlist $(OSDI) $(if $(filter extracted,$(VIEW)),pex)
 sim = signoff sim $(CONFIG)
 
 .PHONY: setup netlist symbols picture tran twotone cmfb noise mc budget power block test check layout lvs pex model datasheet clean
@@ -77,13 +82,14 @@ budget: setup netlist
 
 # Supply power of each block with the LO running, extracted core, outside the configuration like budget.
 power_folder = build/power/$(corner_name)
+power_netlists = $(foreach cell,lbm_core lbm_gmbias lbm_load lbm_lobuf lbm_bias,$(if $(filter $(cell),$(DRAWN)),build/extracted/$(cell)_merged.spice,build/netlist/$(cell).spice))
 
 power: setup netlist pex
 	@rm -rf $(power_folder) && mkdir -p $(power_folder)
 	$(PYTHON) tools/header.py $(corner_name) > $(power_folder)/header.spice
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(power_folder)/
-	{ head -1 benches/power.sp; echo .include header.spice; echo .include $(CURDIR)/$(MERGED); \
-	  for cell in lbm_gmbias lbm_load lbm_lobuf lbm_bias; do echo .include $(CURDIR)/build/netlist/$$cell.spice; done; \
+	{ head -1 benches/power.sp; echo .include header.spice; \
+	  for netlist in $(power_netlists); do echo .include $(CURDIR)/$$netlist; done; \
 	  tail -n +2 benches/power.sp | sed -e 's#^\.include \.\./#.include $(CURDIR)/#'; \
 	} > $(power_folder)/run.sp
 	cd $(power_folder) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
@@ -106,33 +112,33 @@ block: setup netlist
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Every drawn block's own configuration first, then the whole mixer's.
 check: test netlist pex $(OSDI)
-	signoff run signoff/lbm_core.toml
-	signoff run $(CONFIG)
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run $$config || exit 1; done
 
-# DRAWN CORE
-layout: $(LAYOUT)
+# DRAWN CELLS
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/lbm_core.tcl tools/extblock.py
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl tools/extblock.py
 	@mkdir -p $(dir $@)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lbm_core.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	$(PYTHON) tools/extblock.py $@
 
 picture: doc/lbm_core.png
 
-doc/lbm_core.png: $(LAYOUT) tools/layout_png.py
+doc/lbm_core.png: build/layout/lbm_core.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py
 
 lvs: $(EXTRACTED)
 
 # An empty merged makes signoff write Magic's own netlist instead of copying the merged one.
-$(EXTRACTED): $(LAYOUT) build/netlist/lbm_core.spice signoff/lbm_core.toml
-	signoff extract signoff/lbm_core.toml lbm_core -D merged= --to $(dir $@)
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* -D merged= --to $(dir $@)
 
 pex: $(MERGED)
 
-$(MERGED): $(EXTRACTED) lobandmixer/extraction.py lobandmixer/netlist.py
-	$(PYTHON) -m lobandmixer.extraction $< $@ lbm_core
+build/extracted/%_merged.spice: build/extracted/%.spice lobandmixer/extraction.py lobandmixer/netlist.py
+	$(PYTHON) -m lobandmixer.extraction $< $@ $*
 
 # MODEL
 $(OSDI): model/lbm_mixer.va

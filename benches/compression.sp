@@ -1,6 +1,7 @@
 lobandmixer compression, RF stepped every 50 ns
 .include ../spice/lbm_mixer.spice
 .include sources.spice
+.include enabled.spice
 
 * RF, LO and IF all repeat in 50 ns, so each step is read over exactly one IF period.
 * Steps of 2 dB from -26 to -2 dBm after 300 ns at the first level; every step starts at a zero of the RF.

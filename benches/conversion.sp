@@ -1,6 +1,7 @@
 lobandmixer conversion at one tone
 .include ../spice/lbm_mixer.spice
 .include sources.spice
+.include enabled.spice
 
 .param prf=-30
 .param vrf={sqrt(8*100*1e-3*pwr(10, prf/10))}

@@ -12,12 +12,12 @@
 vsupply vdd 0 {vdd}
 ifrozen vdd frozen_iref 50u
 xfrozen_core vdd 0 frozen_rfp frozen_rfn frozen_gate_bias frozen_ib_mirror trim_gate frozen_qgp frozen_qgn frozen_core_ifp frozen_core_ifn lbm_core
-xfrozen_gmbias vdd 0 frozen_gate_bias frozen_ib_gm lbm_gmbias
+xfrozen_gmbias vdd 0 frozen_gate_bias frozen_ib_gm frozen_disable lbm_gmbias
 vmeter_ifp frozen_core_ifp frozen_ifp 0
 vmeter_ifn frozen_core_ifn frozen_ifn 0
-xfrozen_load vdd 0 frozen_ifp frozen_ifn trim_drive frozen_ib_load lbm_load
-xfrozen_lobuf vdd 0 frozen_lo frozen_gp frozen_gn frozen_ib_lobuf lbm_lobuf
-xfrozen_bias vdd 0 frozen_iref frozen_ib_gm frozen_ib_mirror frozen_ib_load frozen_ib_lobuf lbm_bias
+xfrozen_load vdd 0 frozen_ifp frozen_ifn trim_drive frozen_ib_load vdd frozen_disable lbm_load
+xfrozen_lobuf vdd 0 frozen_lo frozen_gp frozen_gn frozen_ib_lobuf vdd lbm_lobuf
+xfrozen_bias vdd 0 frozen_iref frozen_ib_gm frozen_ib_mirror frozen_ib_load frozen_ib_lobuf vdd frozen_disable lbm_bias
 xfrozen_wires 0 frozen_qgp frozen_qgn frozen_ifp frozen_ifn trim_drive frozen_gate_bias lbm_wires
 vfrozen_gp frozen_qgp frozen_gp dc {-swing*state}
 vfrozen_gn frozen_qgn frozen_gn dc {swing*state}

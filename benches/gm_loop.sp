@@ -8,7 +8,7 @@ lbm_gmbias replica bias loop: start-up ramp, supply step and loop margin
 * vdd and the bench currents ramp from zero in 1 us; vdd then drops by 5 % at 4 us.
 vsupply vdd 0 pwl 0 0 1u {vdd} 4u {vdd} 4.01u {0.95*vdd}
 ibias ibias 0 pwl 0 0 1u {ibench}
-xdut vdd 0 dut_gate_bias ibias lbm_gmbias
+xdut vdd 0 dut_gate_bias ibias 0 lbm_gmbias
 
 * CORE AS LOAD
 * The trim gate comes from a diode copy of the trim device at a mid-range current, and the quad gates sit at
@@ -29,7 +29,7 @@ rifn ifn 0 750
 * amplifier's side.
 vprobe_supply probe_vdd 0 {vdd}
 iprobe_bias probe_ibias 0 {ibench}
-xprobe gate_bias probe_gate probe_vdd 0 probe_ibias lbm_gmbias_probe
+xprobe gate_bias probe_gate probe_vdd 0 probe_ibias 0 lbm_gmbias_probe
 vprobe probe_gate gate_bias dc 0 ac 0
 iprobe 0 probe_gate dc 0 ac 0
 iprobe_mirror probe_ib_mirror 0 {ibench}

@@ -8,13 +8,13 @@ lbm_lobuf vbq replica loop: start-up ramp, supply step and loop margin
 vsupply vdd 0 pwl 0 0 1u {vdd} 4u {vdd} 4.01u {0.95*vdd}
 ibias ibias 0 pwl 0 0 1u {ibench}
 rlo lo 0 50
-xdut vdd 0 lo gp gn ibias lbm_lobuf
+xdut vdd 0 lo gp gn ibias vdd lbm_lobuf
 
 * CORE AS LOAD
 * The core with its own gate bias; the trim gate comes from a diode copy of the trim device at a mid-range
 * current, so M4 sits where the running mixer puts it.
 igm ib_gm 0 pwl 0 0 1u {ibench}
-xgmbias vdd 0 gate_bias ib_gm lbm_gmbias
+xgmbias vdd 0 gate_bias ib_gm 0 lbm_gmbias
 imirror ib_mirror 0 pwl 0 0 1u {ibench}
 itrim_bias vtrim 0 pwl 0 0 1u {itrim}
 xtrim_diode vtrim vtrim vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1
@@ -30,11 +30,11 @@ rifn ifn 0 750
 vprobe_supply probe_vdd 0 {vdd}
 iprobe_bias probe_ibias 0 {ibench}
 rprobe_lo probe_lo 0 50
-xprobe amp_out probe_gate probe_vdd 0 probe_lo probe_gp probe_gn probe_ibias lbm_lobuf_probe
+xprobe amp_out probe_gate probe_vdd 0 probe_lo probe_gp probe_gn probe_ibias probe_vdd lbm_lobuf_probe
 vprobe probe_gate amp_out dc 0 ac 0
 iprobe 0 probe_gate dc 0 ac 0
 iprobe_gm probe_ib_gm 0 {ibench}
-xprobe_gmbias probe_vdd 0 probe_gate_bias probe_ib_gm lbm_gmbias
+xprobe_gmbias probe_vdd 0 probe_gate_bias probe_ib_gm 0 lbm_gmbias
 iprobe_mirror probe_ib_mirror 0 {ibench}
 iprobe_trim probe_vtrim 0 {itrim}
 xprobe_trim_diode probe_vtrim probe_vtrim probe_vdd probe_vdd sg13_lv_pmos w=20u l=0.5u ng=10 m=1

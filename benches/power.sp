@@ -11,10 +11,10 @@ vbias bias_vdd 0 {vdd}
 vreference reference_vdd 0 {vdd}
 iref reference_vdd iref 50u
 xcore core_vdd 0 rfp rfn gate_bias ib_mirror vtrim gp gn ifp ifn lbm_core
-xgmbias gmbias_vdd 0 gate_bias ib_gm lbm_gmbias
-xload load_vdd 0 ifp ifn vtrim ib_load lbm_load
-xlobuf lobuf_vdd 0 lo gp gn ib_lobuf lbm_lobuf
-xbias bias_vdd 0 iref ib_gm ib_mirror ib_load ib_lobuf lbm_bias
+xgmbias gmbias_vdd 0 gate_bias ib_gm disable lbm_gmbias
+xload load_vdd 0 ifp ifn vtrim ib_load load_vdd disable lbm_load
+xlobuf lobuf_vdd 0 lo gp gn ib_lobuf lobuf_vdd lbm_lobuf
+xbias bias_vdd 0 iref ib_gm ib_mirror ib_load ib_lobuf bias_vdd disable lbm_bias
 xwires 0 gp gn ifp ifn vtrim gate_bias lbm_wires
 
 rsourcep rfp 0 50

@@ -1,8 +1,7 @@
 * bench sources and loads shared by the whole-mixer benches
 
 vsupply vdd 0 {vdd}
-iref vdd iref 50u
-xdut vdd 0 rfp rfn lo ifp ifn iref lbm_mixer
+xdut vdd 0 rfp rfn lo ifp ifn iref en lbm_mixer
 
 * RF SOURCE
 * 50 ohm per side, the two halves of a 100 ohm differential source

@@ -1,6 +1,7 @@
 lobandmixer two tones at 900 and 905 MHz
 .include ../spice/lbm_mixer.spice
 .include sources.spice
+.include enabled.spice
 
 * Each tone's available power is -20 dBm, then 3 dB lower from 500 ns, then off from 800 ns. Both tones pass
 * zero at those instants. The windows start at 300, 600 and 900 ns, so each level settles 100 ns or more.

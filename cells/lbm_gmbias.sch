@@ -8,6 +8,7 @@ C {iopin.sym} -400 -620 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -600 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 -580 0 0 {name=p3 lab=gate_bias}
 C {iopin.sym} -400 -560 0 0 {name=p4 lab=ibias}
+C {ipin.sym} -400 -540 0 0 {name=p5 lab=disable}
 T {REPLICA} 0 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 100 0 0 {name=Mdiode l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 70 0 1 {name=l25 lab=vdd}
@@ -108,3 +109,11 @@ T {Long narrow loads put amp_mirror near gate_bias, which
 with L = 2 um inputs keeps the offset within 1.2 mV} 700 -60 0 0 0.2 0.2 {}
 T {1 pF dominant pole with the 4 pF behind RB1/RB2:
 4 MHz unity gain, over 100 deg margin} 1100 -60 0 0 0.2 0.2 {}
+T {POWER-DOWN} 1400 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -130 0 0 {name=Moff l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -160 0 1 {name=l85 lab=gate_bias}
+C {lab_pin.sym} 1420 -130 0 0 {name=l86 lab=disable}
+C {lab_pin.sym} 1460 -100 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1460 -130 0 1 {name=l88 lab=vss}
+T {holds the pair off; the amplifier's own
+tail is off with ibias at vdd} 1400 -60 0 0 0.2 0.2 {}

@@ -10,6 +10,8 @@ C {iopin.sym} -500 -260 0 0 {name=p3 lab=ifp}
 C {iopin.sym} -500 -240 0 0 {name=p4 lab=ifn}
 C {opin.sym} -500 -220 0 0 {name=p5 lab=vtrim}
 C {iopin.sym} -500 -200 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -500 -180 0 0 {name=p7 lab=en}
+C {ipin.sym} -500 -160 0 0 {name=p8 lab=disable}
 T {IF LOADS} -300 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -260 -300 0 0 {name=RL1 w=4u l=11.29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -260 -330 0 1 {name=l1 lab=ifp}
@@ -65,7 +67,7 @@ C {sg13g2_pr/rppd.sym} 760 -180 0 0 {name=RST2 w=1u l=77.1u model=rppd body=vss 
 C {lab_pin.sym} 760 -210 0 1 {name=l29 lab=t1}
 C {lab_pin.sym} 760 -150 0 1 {name=l30 lab=cmt}
 C {sg13g2_pr/rppd.sym} 880 -300 0 0 {name=RBT2 w=1u l=102.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 -330 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 880 -330 0 1 {name=l31 lab=divider_supply}
 C {lab_pin.sym} 880 -270 0 1 {name=l32 lab=t2}
 C {sg13g2_pr/rppd.sym} 880 -180 0 0 {name=RBT1 w=1u l=102.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -210 0 1 {name=l33 lab=t2}
@@ -96,7 +98,7 @@ C {lab_pin.sym} 1320 -150 0 1 {name=l46 lab=cms}
 T {40 kohm per side of 20 kohm units;
 80 kohm across the IF costs 0.1 dB} 1160 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1440 -300 0 0 {name=RB w=1u l=102.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1440 -330 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1440 -330 0 1 {name=l47 lab=divider_supply}
 C {lab_pin.sym} 1440 -270 0 1 {name=l48 lab=cms}
 T {26.5 kohm: cms = CM + 0.43 (vdd - CM),
 0.7 to 0.8 V, 16 uA into the IF} 1400 -240 0 0 0.2 0.2 {}
@@ -141,3 +143,23 @@ C {lab_pin.sym} 640 170 0 1 {name=l71 lab=vtrim}
 C {lab_pin.sym} 640 230 0 1 {name=l72 lab=vdd}
 T {0.75 pF dominant pole: 25 to 28 MHz at tt,
 returned to vdd like the trim sources} 680 190 0 0 0.2 0.2 {}
+T {POWER-DOWN} 1000 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 150 0 0 {name=MSW l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 120 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1020 150 0 0 {name=l74 lab=disable}
+C {lab_pin.sym} 1060 180 0 1 {name=l75 lab=divider_supply}
+C {lab_pin.sym} 1060 150 0 1 {name=l76 lab=vdd}
+T {feeds RB and RBT2 together: the same few mV
+of drop in both, so the target error cancels} 1080 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 150 0 0 {name=MVT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 120 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1420 150 0 0 {name=l78 lab=en}
+C {lab_pin.sym} 1460 180 0 1 {name=l79 lab=vtrim}
+C {lab_pin.sym} 1460 150 0 1 {name=l80 lab=vdd}
+T {trim bleeds off} 1480 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=MNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 270 0 1 {name=l81 lab=nb}
+C {lab_pin.sym} 1620 300 0 0 {name=l82 lab=disable}
+C {lab_pin.sym} 1660 330 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1660 300 0 1 {name=l84 lab=vss}
+T {CMFB tail off} 1680 340 0 0 0.2 0.2 {}

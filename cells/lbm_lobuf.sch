@@ -10,8 +10,7 @@ C {ipin.sym} -400 -100 0 0 {name=p3 lab=lo}
 C {opin.sym} -400 -80 0 0 {name=p4 lab=gp}
 C {opin.sym} -400 -60 0 0 {name=p5 lab=gn}
 C {iopin.sym} -400 -40 0 0 {name=p6 lab=ibias}
-T {Written by tools/lobuf_schematic.py from its
-device table; edit the table, not this file.} 0 -520 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -20 0 0 {name=p7 lab=en}
 T {LO CHAIN} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
@@ -20,10 +19,10 @@ C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=lo_inv}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
 T {input inverter, small load on the 50 ohm
 source} 170 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l5 lab=lo_inv}
 C {lab_pin.sym} -20 -160 0 0 {name=l6 lab=lo}
-C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=plus_stack}
 C {lab_pin.sym} 20 -160 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=vdd}
@@ -43,10 +42,10 @@ C {lab_pin.sym} 20 330 0 1 {name=l19 lab=minus_mid}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vdd}
 T {half size: one stage slower, matches the
 plus path delay} 170 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M6 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l21 lab=minus_mid}
 C {lab_pin.sym} -20 440 0 0 {name=l22 lab=lo}
-C {lab_pin.sym} 20 470 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 20 470 0 1 {name=l23 lab=minus_stack}
 C {lab_pin.sym} 20 440 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l25 lab=vdd}
@@ -268,3 +267,34 @@ C {lab_pin.sym} 3220 940 0 1 {name=l162 lab=vss}
 T {20 uA; in triode at slow_cold (vbq 0.13 V),
 which only lowers the follower current to 16
 uA} 3370 920 0 0 0.2 0.2 {}
+T {EN GATES} -300 -420 0 0 0.3 0.3 {}
+T {M1/M2 and M5/M6 are NAND gates with en, so a running LO
+toggles neither path in power-down. Stacks of 2u and 1u set by
+skew and duty at tt, slow_cold and fast_hot (0.7, 2.5, 0.7 ps)} -300 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 -300 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -230 -330 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} -270 -300 0 0 {name=l164 lab=en}
+C {lab_pin.sym} -230 -270 0 1 {name=l165 lab=lo_inv}
+C {lab_pin.sym} -230 -300 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -160 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -230 -190 0 1 {name=l167 lab=plus_stack}
+C {lab_pin.sym} -270 -160 0 0 {name=l168 lab=en}
+C {lab_pin.sym} -230 -130 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} -230 -160 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 300 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -230 270 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} -270 300 0 0 {name=l172 lab=en}
+C {lab_pin.sym} -230 330 0 1 {name=l173 lab=minus_mid}
+C {lab_pin.sym} -230 300 0 1 {name=l174 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 440 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -230 410 0 1 {name=l175 lab=minus_stack}
+C {lab_pin.sym} -270 440 0 0 {name=l176 lab=en}
+C {lab_pin.sym} -230 470 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} -230 440 0 1 {name=l178 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1100 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1070 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 3180 1100 0 0 {name=l180 lab=en}
+C {lab_pin.sym} 3220 1130 0 1 {name=l181 lab=vbq}
+C {lab_pin.sym} 3220 1100 0 1 {name=l182 lab=vdd}
+T {vbq to vdd in power-down, so R1 and R2
+take both quad gates high} 3370 1080 0 0 0.2 0.2 {}

@@ -77,8 +77,8 @@ def fitted(folder, vdd):
 def model_netlist(parameters, corner):
     values = " ".join(f"{name}={parameters[name]:.6g}" for name in PARAMETERS)
     return (f"* lobandmixer model fitted at {corner} by lobandmixer.model\n"
-            ".subckt lbm_mixer vdd vss rfp rfn lo ifp ifn iref\n"
-            "nmodel vdd vss rfp rfn lo ifp ifn iref lbm_mixer_fitted\n"
+            ".subckt lbm_mixer vdd vss rfp rfn lo ifp ifn iref en\n"
+            "nmodel vdd vss rfp rfn lo ifp ifn iref en lbm_mixer_fitted\n"
             f".model lbm_mixer_fitted lbm_mixer {values}\n"
             ".ends\n")
 

@@ -263,8 +263,50 @@ def budget(folder):
     return figures
 
 
+# WAKE-UP
+IF_PERIOD = 1 / IF
+WAKE_STEP = 10e-9
+WAKE_TAIL = 200e-9
+WAKE_BAND_DB = 1.0
+SETTLED_SPREAD_DB = 0.2
+
+
+def wake_time(time, output, rise):
+    """(seconds from rise until the IF line stays within 1 dB of its settled value, settled amplitude).
+
+    The line is read over windows of one IF period stepped by 10 ns, and a window counts at its end. The settled
+    value is the mean over the last 200 ns, whose windows must agree within 0.2 dB, or the run was too short."""
+    starts = np.arange(rise, time[-1] - IF_PERIOD + 1e-15, WAKE_STEP)
+    if len(starts) == 0:
+        raise BenchError("the run ends within one IF period of en rising")
+    levels = np.array([spectrum.db(spectrum.line(spectrum.lines(time, output, start, IF_PERIOD, 1000), IF, IF_PERIOD))
+                       for start in starts])
+    tail = starts >= time[-1] - WAKE_TAIL
+    if tail.sum() < 2:
+        raise BenchError(f"the run ends less than {WAKE_TAIL * 1e9:.0f} ns after en rises")
+    if np.ptp(levels[tail]) > SETTLED_SPREAD_DB:
+        raise BenchError(f"the IF line still moves by {np.ptp(levels[tail]):.2f} dB over the run's last {WAKE_TAIL * 1e9:.0f} ns")
+    settled = float(np.mean(levels[tail]))
+    outside = np.nonzero(np.abs(levels - settled) > WAKE_BAND_DB)[0]
+    end = starts[outside[-1] + 1] + IF_PERIOD if len(outside) else starts[0] + IF_PERIOD
+    return float(end - rise), float(10 ** (settled / 20))
+
+
+def wake(folder):
+    traces = waves.read(folder / "wake.raw", ["v(ifp)", "v(ifn)", "v(lo)", "v(en)", "v(vdd)"])
+    time = traces["time"]
+    enable, supply = traces["v(en)"], traces["v(vdd)"]
+    high = np.nonzero(enable > 0.5 * supply)[0]
+    if len(high) == 0 or high[0] == 0:
+        raise BenchError("en does not rise during the run")
+    rise = float(time[high[0]])
+    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], rise, spectrum.WINDOW), LO)
+    seconds, amplitude = wake_time(time, _differential(traces, "v(ifp)", "v(ifn)"), rise)
+    return {"wake_us": seconds * 1e6, "settled_line_mv": amplitude * 1e3}
+
+
 BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compression, "cmfb": cmfb, "noise": noise,
-           "budget": budget}
+           "budget": budget, "wake": wake}
 
 
 def report(make):

@@ -4,9 +4,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lbm_mixer(vdd, vss, rfp, rfn, lo, ifp, ifn, iref);
-    inout vdd, vss, rfp, rfn, lo, ifp, ifn, iref;
-    electrical vdd, vss, rfp, rfn, lo, ifp, ifn, iref;
+module lbm_mixer(vdd, vss, rfp, rfn, lo, ifp, ifn, iref, en);
+    inout vdd, vss, rfp, rfn, lo, ifp, ifn, iref, en;
+    electrical vdd, vss, rfp, rfn, lo, ifp, ifn, iref, en;
 
     // RF input
     parameter real r_in = 100 from (0:inf);             // ohm, differential termination
@@ -31,7 +31,10 @@ module lbm_mixer(vdd, vss, rfp, rfn, lo, ifp, ifn, iref);
     parameter real i_supply = 3.5e-3 from [0:inf);      // A, vdd to vss
     parameter real r_iref = 10e3 from (0:inf);          // ohm, iref to vss
 
-    real v, v_peak, v_held, u, s, i_if;
+    // power-down
+    parameter real en_slope = 0.02 from (0:inf);        // V, about vdd / 2
+
+    real v, v_peak, v_held, u, s, on, i_if;
 
     analog begin
         v = V(rfp, rfn);
@@ -49,11 +52,14 @@ module lbm_mixer(vdd, vss, rfp, rfn, lo, ifp, ifn, iref);
         s = tanh((V(lo, vss) - lo_threshold) / lo_slope);
         I(lo, vss) <+ c_lo * ddt(V(lo, vss));
 
-        i_if = gm * u * s;
-        I(ifp, vss) <+ (V(ifp, vss) - v_cm) / r_out + c_out * ddt(V(ifp, vss)) - i_if / 2;
-        I(ifn, vss) <+ (V(ifn, vss) - v_cm) / r_out + c_out * ddt(V(ifn, vss)) + i_if / 2;
+        // en low takes the drive, the common mode and the supply current away; the IF pins fall to vss.
+        on = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / en_slope));
 
-        I(vdd, vss) <+ i_supply;
+        i_if = on * gm * u * s;
+        I(ifp, vss) <+ (V(ifp, vss) - on * v_cm) / r_out + c_out * ddt(V(ifp, vss)) - i_if / 2;
+        I(ifn, vss) <+ (V(ifn, vss) - on * v_cm) / r_out + c_out * ddt(V(ifn, vss)) + i_if / 2;
+
+        I(vdd, vss) <+ on * i_supply;
         I(iref, vss) <+ V(iref, vss) / r_iref;
     end
 endmodule

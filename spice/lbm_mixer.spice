@@ -1,11 +1,11 @@
 * lobandmixer top level
 
-.subckt lbm_mixer vdd vss rfp rfn lo ifp ifn iref
+.subckt lbm_mixer vdd vss rfp rfn lo ifp ifn iref en
 xcore vdd vss rfp rfn gate_bias ib_mirror vtrim gp gn ifp ifn lbm_core
-xgmbias vdd vss gate_bias ib_gm lbm_gmbias
-xload vdd vss ifp ifn vtrim ib_load lbm_load
-xlobuf vdd vss lo gp gn ib_lobuf lbm_lobuf
-xbias vdd vss iref ib_gm ib_mirror ib_load ib_lobuf lbm_bias
+xgmbias vdd vss gate_bias ib_gm disable lbm_gmbias
+xload vdd vss ifp ifn vtrim ib_load en disable lbm_load
+xlobuf vdd vss lo gp gn ib_lobuf en lbm_lobuf
+xbias vdd vss iref ib_gm ib_mirror ib_load ib_lobuf en disable lbm_bias
 xwires vss gp gn ifp ifn vtrim gate_bias lbm_wires
 .ends
 

@@ -104,3 +104,54 @@ def test_noise_splits_the_core_by_nets(tmp_path):
 def test_noise_without_the_netlist_fails(tmp_path):
     with pytest.raises(BenchError):
         post._core_devices(tmp_path)
+
+
+# WAKE-UP
+
+def _wake_case(folder, delay, stop=1400e-9, rise=100e-9, tau=30e-9):
+    """An IF line of 20 mV that is off until rise + delay and then grows as 1 - exp(-t / tau)."""
+    time = _time(stop)
+    since = np.maximum(time - rise - delay, 0)
+    envelope = 20e-3 * (1 - np.exp(-since / tau))
+    output = envelope * np.sin(2 * np.pi * 20e6 * time)
+    enable = np.where(time < rise, 0.0, 1.2)
+    write(folder / "wake.raw", {"time": time, "v(ifp)": output / 2, "v(ifn)": -output / 2, "v(lo)": _lo(time),
+                                "v(en)": enable, "v(vdd)": np.full_like(time, 1.2)})
+
+
+def test_wake_gives_the_time_into_the_1_db_band(tmp_path):
+    # 1 dB below 20 mV is reached after tau * ln(1 / (1 - 10^(-1/20))), 2.19 tau; the reading counts whole
+    # windows of 50 ns on a 10 ns step, so it lands within one window past that
+    _wake_case(tmp_path, delay=400e-9)
+    figures = post.wake(tmp_path)
+    entered = 400e-9 + 30e-9 * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert entered <= figures["wake_us"] * 1e-6 <= entered + 60e-9
+    assert figures["settled_line_mv"] == pytest.approx(20, rel=0.01)
+
+
+def test_wake_tells_a_slow_start_from_a_fast_one(tmp_path):
+    _wake_case(tmp_path, delay=200e-9)
+    early = post.wake(tmp_path)["wake_us"]
+    _wake_case(tmp_path, delay=600e-9)
+    late = post.wake(tmp_path)["wake_us"]
+    assert late - early == pytest.approx(0.4, abs=0.02)
+
+
+def test_wake_that_has_not_settled_fails(tmp_path):
+    _wake_case(tmp_path, delay=1100e-9)
+    with pytest.raises(BenchError, match="still moves"):
+        post.wake(tmp_path)
+
+
+def test_wake_without_en_rising_fails(tmp_path):
+    _wake_case(tmp_path, delay=0, rise=2e-6)
+    with pytest.raises(BenchError, match="en does not rise"):
+        post.wake(tmp_path)
+
+
+def test_wake_with_a_truncated_file_fails(tmp_path):
+    _wake_case(tmp_path, delay=200e-9)
+    path = tmp_path / "wake.raw"
+    path.write_bytes(path.read_bytes()[:-1000])
+    with pytest.raises(BenchError):
+        post.wake(tmp_path)

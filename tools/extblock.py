@@ -13,8 +13,10 @@ path = sys.argv[1]
 layout = db.Layout()
 layout.read(path)
 poly, body = layout.find_layer(*GATPOLY), layout.find_layer(*POLY_RESISTOR)
-if poly is None or body is None:
-    sys.exit(f"{path} has no rppd")
+if poly is None:
+    sys.exit(f"{path} has no GatPoly")
+if body is None:
+    sys.exit(0)
 target = layout.layer(*EXTBLOCK)
 margin = round(MARGIN_UM / layout.dbu)
 for cell in layout.each_cell():

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vmirror vdd_mirror 0 {vdd}
 ibias ibias 0 {ibench}
 xdut 0 rfp rfn dp dn gate_bias lbm_gm
-xbias vdd 0 gate_bias ibias lbm_gmbias
+xbias vdd 0 gate_bias ibias 0 lbm_gmbias
 
 * MIRROR STAND-IN
 * Diode and bleed of lbm_mirror from their own supply source, so that vdd carries lbm_gm alone.

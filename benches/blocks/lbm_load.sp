@@ -10,7 +10,7 @@ VDDLOAD vddload 0 {vdd}
 * CORE
 Xmirror vdd 0 dp dn sp sn vty ibm lbm_mirror
 Xquad vdd sp sn gp gn ifp ifn lbm_quad
-Xload vddload 0 ifp ifn vtx ibl lbm_load
+Xload vddload 0 ifp ifn vtx ibl vddload 0 lbm_load
 
 * LBM_GM STAND-IN
 * VGM is servoed in .control so that M1 and M2 draw 0.6 mA at the dp and dn that each corner and state settles to.

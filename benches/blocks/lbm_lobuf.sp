@@ -15,7 +15,7 @@ vlo lo_source 0 pulse(0 {vdd} 0.2n 30p 30p {0.5/880e6-30p} {1/880e6})
 * stand-in for lbm_bias: 50 uA out of ibias
 ibias ibias 0 50u
 
-x1 vdd_lobuf 0 lo gp gn ibias lbm_lobuf
+x1 vdd_lobuf 0 lo gp gn ibias vdd_lobuf lbm_lobuf
 xquad vdd sp sn gp gn ifp ifn lbm_quad
 
 * stand-in for M4 and M6 of lbm_mirror

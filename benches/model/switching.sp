@@ -1,6 +1,7 @@
 lobandmixer quad gate drive and IF impedance with the LO running and no RF
 .include ../../spice/lbm_mixer.spice
 .include ../sources.spice
+.include ../enabled.spice
 
 vrfp sourcep 0 0
 vrfn sourcen 0 0
