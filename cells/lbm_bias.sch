@@ -48,19 +48,19 @@ C {lab_pin.sym} 60 70 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 100 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 60 130 0 1 {name=l23 lab=disable}
 C {lab_pin.sym} 60 100 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 240 0 0 {name=MINVN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 240 0 0 {name=MINVN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 210 0 1 {name=l25 lab=disable}
 C {lab_pin.sym} 20 240 0 0 {name=l26 lab=en}
 C {lab_pin.sym} 60 270 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 60 240 0 1 {name=l28 lab=vss}
 T {disable drives a few gates in lbm_gmbias and lbm_load} 80 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MSHUNT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MSHUNT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 210 0 1 {name=l29 lab=iref}
 C {lab_pin.sym} 220 240 0 0 {name=l30 lab=disable}
 C {lab_pin.sym} 260 270 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 260 240 0 1 {name=l32 lab=vss}
 T {shunts iref and every sink gate to vss;
-sinks 50 uA at 0.1 V should the SoC leave iref on} 200 290 0 0 0.2 0.2 {}
+sinks 50 uA at 30 mV should the SoC leave iref on} 200 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 100 0 0 {name=MPGM l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 70 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 420 100 0 0 {name=l34 lab=en}

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import netlist as netlist_module
 from . import post, stability, waves
 from .waves import BenchError
 
@@ -12,31 +13,32 @@ ROOT = Path(__file__).resolve().parents[1]
 RAMP_END = 1e-6
 STEP = 4e-6
 
-# cell, the device whose gate is moved to probe_gate, the net it leaves (the amplifier's side)
+# cell, the net on a channel end of the device whose gate is moved to probe_gate, the net that gate leaves (the
+# amplifier's side). The device is found by its nets, since an extraction renames it.
 LOOPS = {
-    "gm": ("lbm_gmbias", "xmreplica", "gate_bias", ["diode_ua"]),
-    "lobuf": ("lbm_lobuf", "xm34", "amp_out", ["vbq_v", "sp_v"]),
+    "gm": ("lbm_gmbias", "replica_drain", "gate_bias", ["diode_ua"]),
+    "lobuf": ("lbm_lobuf", "vdd", "amp_out", ["vbq_v", "sp_v"]),
 }
 
 
-def probe_cell(netlist, cell, device, net):
+def probe_cell(netlist, cell, channel, net):
     """The cell renamed CELL_probe, with net and probe_gate as its first two ports (net moves to the front where
-    it is a port already), and the device's gate moved from net to probe_gate, so that a bench can open the
-    loop there."""
+    it is a port already), and the gate of the one MOS with its gate on net and a channel end on channel moved
+    from net to probe_gate, so that a bench can open the loop there."""
     found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends\b", netlist)
     if not found:
         raise BenchError(f"the netlist has no .subckt {cell}")
-    body, moved = [], 0
+    body, moved = [], []
     for line in found[2].split("\n"):
         words = line.split()
-        if words and words[0].lower() == device:
-            if len(words) < 5 or words[2].lower() != net:
-                raise BenchError(f"the gate of {device} is not on {net}: {line}")
+        if (len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() in netlist_module.MOS
+                and words[2].lower() == net and channel in (words[1].lower(), words[3].lower())):
             words[2] = "probe_gate"
-            line, moved = " ".join(words), moved + 1
+            line = " ".join(words)
+            moved.append(words[0])
         body.append(line)
-    if moved != 1:
-        raise BenchError(f"{cell} has {moved} devices named {device}, not one")
+    if len(moved) != 1:
+        raise BenchError(f"{cell} has {len(moved)} MOS with the gate on {net} and a channel end on {channel}, not one")
     ports = " ".join(port for port in found[1].split() if port.lower() != net)
     return f".subckt {cell}_probe {net} probe_gate {ports}\n" + "\n".join(body) + ".ends\n"
 
@@ -76,10 +78,10 @@ def figures(folder, extra=()):
 
 
 def run(name):
-    cell, device, net, extra = LOOPS[name]
+    cell, channel, net, extra = LOOPS[name]
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    (folder / "probe.spice").write_text(probe_cell(netlist.read_text(), cell, device, net))
+    (folder / "probe.spice").write_text(probe_cell(netlist.read_text(), cell, channel, net))
     body = (ROOT / f"benches/{name}_loop.sp").read_text().split("\n", 1)[1]
     waves.simulate(folder, "loop", f"* {cell} loop\n.include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n.include probe.spice\n{body}\n.end\n")
     return figures(folder, extra)
