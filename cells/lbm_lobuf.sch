@@ -30,11 +30,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l10 lab=lo_inv}
 C {lab_pin.sym} 20 30 0 1 {name=l11 lab=plus_mid}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vdd}
 T {2.1u sets the duty of the plus path} 170 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l13 lab=plus_mid}
 C {lab_pin.sym} -20 140 0 0 {name=l14 lab=lo_inv}
 C {lab_pin.sym} 20 170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 140 0 1 {name=l16 lab=vss}
+T {1.2u: the drawn wiring on lo_inv and plus_mid
+slows the plus path's falling edge} 170 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M5 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=lo}
@@ -270,7 +272,8 @@ uA} 3370 920 0 0 0.2 0.2 {}
 T {EN GATES} -300 -420 0 0 0.3 0.3 {}
 T {M1/M2 and M5/M6 are NAND gates with en, so a running LO
 toggles neither path in power-down. Stacks of 2u and 1u set by
-skew and duty at tt, slow_cold and fast_hot (0.7, 2.5, 0.7 ps)} -300 -560 0 0 0.2 0.2 {}
+skew and duty at tt, slow_cold and fast_hot (2.8, 2.9, 1.3 ps;
+drawn 2.1, 0.3, 0.6 ps)} -300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -250 -300 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -230 -330 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} -270 -300 0 0 {name=l164 lab=en}

@@ -1,5 +1,6 @@
 import numpy as np
 
+from . import intercept
 from .spectrum import index, phasors
 from .waves import BenchError, uniform
 
@@ -9,58 +10,102 @@ FILTER_OHMS = 2000.0
 FILTER_FARADS = 0.5e-12
 
 
-def tone_lines(time, pins, output, start, length, points=6000):
-    """The pin tones and the output's fundamentals, IM3 and IM2 lines of a two-tone at 900 and 905 MHz."""
+def tone_lines(time, pins, output, start, length, points=6000, shift=0.0):
+    """The pin tones and the output's fundamentals, IM3 and IM2 lines of a two-tone at 900 and 905 MHz; shift
+    reads the fundamentals and IM3 that far lower (the LO, for the IF of a running mixer)."""
     first, second = TONES
     spacing = second - first
     inputs, outputs = phasors(time, pins, start, length, points), phasors(time, output, start, length, points)
     take = lambda lines, frequency: complex(lines[index(frequency, length)])
     return {
         "pin_first": take(inputs, first), "pin_second": take(inputs, second),
-        "first": take(outputs, first), "second": take(outputs, second),
-        "im3_low": take(outputs, first - spacing), "im3_high": take(outputs, second + spacing),
+        "first": take(outputs, first - shift), "second": take(outputs, second - shift),
+        "im3_low": take(outputs, first - spacing - shift), "im3_high": take(outputs, second + spacing - shift),
         "im2": take(outputs, spacing),
     }
 
 
-def cubic(high, low):
-    """(a1, a2, a3, phase) of y = a1*(v + a2*v^2 + a3*v^3) from the tone lines of two levels.
-
-    Each IM3 line over its neighbouring fundamental is k*A1*conj(A2) / (1 + k*(|A1|^2 + 2*|A2|^2)) with
-    k = 3*a3/4, which is solved for k; a3 takes k's real part, and the phase says how far the product stands off
-    the memoryless line. The 5 MHz product is read through the 900 MHz transfer."""
+def _check_lines(high, low):
     for name, lines in (("high", high), ("low", low)):
         missing = {"pin_first", "pin_second", "first", "second", "im3_low", "im3_high", "im2"} - set(lines)
         if missing:
             raise BenchError(f"the {name} level lacks {', '.join(sorted(missing))}")
-    levels = [20 * np.log10(abs(lines["pin_first"])) for lines in (low, high)]
-    products = [20 * np.log10(max(abs(lines["im3_low"]), 1e-30)) for lines in (low, high)]
-    if abs(levels[1] - levels[0]) < 1:
-        raise BenchError("the two levels are less than 1 dB apart")
-    measured = (products[1] - products[0]) / (levels[1] - levels[0])
-    if not abs(measured - 3) <= SLOPE_TOLERANCE:
-        raise BenchError(f"the IM3 line rises {measured:.2f} dB/dB, not 3: it is no cubic product")
-    one, two = high["pin_first"], high["pin_second"]
-    ks = []
-    for product, fundamental, near, far in ((high["im3_low"], high["first"], one, two),
-                                            (high["im3_high"], high["second"], two, one)):
-        ratio = product / fundamental
-        spread = abs(near) ** 2 + 2 * abs(far) ** 2
-        ks.append(ratio / (near * np.conj(far) - ratio * spread))
-    k = np.mean(ks)
-    a3 = 4 / 3 * float(np.real(k))
-    gain = high["first"] / (one * (1 + k * (abs(one) ** 2 + 2 * abs(two) ** 2)))
-    a2 = float(np.real(high["im2"] / (gain * two * np.conj(one))))
-    return float(abs(gain)), a2, a3, float(np.degrees(np.angle(k * np.sign(np.real(k)))))
 
 
-def input_ip3(a3, r_in, source_ohms=100.0):
-    """Available power per tone at which the cubic's IM3 meets the fundamental, from a source of source_ohms."""
-    if a3 >= 0:
-        raise BenchError(f"a3 = {a3:.4g} /V^2 does not compress, so it has no intercept")
-    pins = np.sqrt(4 / (3 * -a3))
-    emf = pins * (r_in + source_ohms) / r_in
-    return float(10 * np.log10(emf ** 2 / (8 * source_ohms) / 1e-3))
+def held_cubic(v, a2, a3):
+    """The model's input polynomial, held at the cubic's peak beyond it."""
+    if a3 < 0:
+        peak = np.sqrt(-1 / (3 * a3))
+        v = np.clip(v, -peak, peak)
+    return v + a2 * v ** 2 + a3 * v ** 3
+
+
+def switched_lines(pin_first, pin_second, a2, a3, slope, threshold, vdd, period, edge, length=200e-9, points=40000):
+    """Tone lines of the model's IF current (its held cubic times its tanh of the benches' LO pulse) with these
+    pin tones, read at the IF."""
+    time = np.arange(points + 1) * length / points
+    first, second = TONES
+    pins = np.real(pin_first * np.exp(2j * np.pi * first * time) + pin_second * np.exp(2j * np.pi * second * time))
+    switched = np.tanh((lo_pulse(time, vdd, period, edge) - threshold) / slope)
+    return tone_lines(time, pins, held_cubic(pins, a2, a3) * switched, 0.0, length, points, shift=1 / period)
+
+
+SIDES = {"im3_low": ("first", "pin_first", "pin_second"), "im3_high": ("second", "pin_second", "pin_first")}
+
+
+def _im3_slopes(high, low):
+    """Check that each IM3 line at the IF rises 3 dB per dB of the pin tones, as the twotone bench does."""
+    for side, (_, near, _) in SIDES.items():
+        rise = 20 * np.log10(abs(high[near]) / abs(low[near]))
+        if abs(rise) < 1:
+            raise BenchError("the two levels are less than 1 dB apart")
+        measured = 20 * np.log10(max(abs(high[side]), 1e-30) / max(abs(low[side]), 1e-30)) / rise
+        if not abs(measured - 3) <= SLOPE_TOLERANCE:
+            raise BenchError(f"the {side} line rises {measured:.2f} dB/dB, not 3: it is no cubic product")
+
+
+def running_cubic(high, low, a2, slope, threshold, vdd, period, edge):
+    """(a3, side, phase in degrees, spread in dB) at which the model gives the transistors' IM3 with the LO running.
+
+    The transistors' lines are those of tone_lines read at the IF. a3 is set so that the model, with the high
+    level's pin tones, its own held cubic and its tanh switching of the benches' LO, has the same IM3 against its
+    fundamental as the transistors' larger side. phase says how far that product stands off a compressing
+    cubic, and spread how far the two sides differ, which a memoryless cubic can't follow."""
+    _check_lines(high, low)
+    _im3_slopes(high, low)
+    ratios = {side: high[side] / high[fundamental] for side, (fundamental, _, _) in SIDES.items()}
+    side = max(ratios, key=lambda name: abs(ratios[name]))
+    _, near, far = SIDES[side]
+    if abs(high[near]) == 0 or abs(high[far]) == 0:
+        raise BenchError("a pin tone is missing")
+    k = ratios[side] / (high[near] * np.conj(high[far]))
+    if np.real(k) >= 0:
+        raise BenchError(f"the IM3 product expands the fundamental ({np.degrees(np.angle(k)):.0f} deg), "
+                         "which the model's cubic (a3 <= 0) can't give")
+    wanted = abs(ratios[side])
+    a3 = -4 / 3 * abs(k)
+    for _ in range(30):
+        lines = switched_lines(high["pin_first"], high["pin_second"], a2, a3, slope, threshold, vdd, period, edge)
+        step = wanted / abs(lines[side] / lines[SIDES[side][0]])
+        a3 *= step
+        if abs(step - 1) < 1e-6:
+            break
+    else:
+        raise BenchError(f"the model's IM3 does not reach the transistors' ({step:.4g} off)")
+    spread = 20 * np.log10(abs(ratios["im3_low"]) / abs(ratios["im3_high"]))
+    return float(a3), side, float(np.degrees(np.angle(-k))), float(abs(spread))
+
+
+def running_iip3(high, low, high_dbm, low_dbm):
+    """Input IP3 in dBm available per tone from the IF lines of two levels, the worse side, with the slopes
+    checked as the twotone bench checks them."""
+    _check_lines(high, low)
+    db = lambda value: float(20 * np.log10(max(abs(value), 1e-30)))
+    inputs = [low_dbm, high_dbm]
+    for name, wanted, tolerance in (("first", 1, 0.2), ("second", 1, 0.2), ("im3_low", 3, 0.5), ("im3_high", 3, 0.5)):
+        intercept.check_slope(f"the {name} line", intercept.slope(inputs, [db(low[name]), db(high[name])]), wanted, tolerance)
+    return intercept.worst([intercept.third_order(high_dbm, db(high[fundamental]), db(high[side]))
+                            for side, (fundamental, _, _) in SIDES.items()])
 
 
 def switching_table(states, gains):
@@ -110,12 +155,16 @@ def impedance(time, voltage, current, start, length, frequency, points=5000):
     return complex(phasors(time, voltage, start, length, points)[where] / through)
 
 
+def lo_pulse(time, vdd, period, edge):
+    """The benches' LO: 0 to vdd with edges edge long, high for half a period between the edges' midpoints."""
+    high = 0.5 * period - edge
+    return np.interp(np.mod(time, period), [0, edge, edge + high, 2 * edge + high, period], [0, vdd, vdd, 0, 0])
+
+
 def model_switching(slope, threshold, vdd, period, edge):
     """Fundamental of the model's tanh((lo - threshold)/slope) with the bench's LO pulse (0 to vdd, edge long)."""
     time = np.linspace(0, period, 20000, endpoint=False)
-    high = 0.5 * period - edge
-    lo = np.interp(time, [0, edge, edge + high, 2 * edge + high, period], [0, vdd, vdd, 0, 0])
-    switched = np.tanh((lo - threshold) / slope)
+    switched = np.tanh((lo_pulse(time, vdd, period, edge) - threshold) / slope)
     return float(abs(np.fft.rfft(switched)[1]) * 2 / len(time))
 
 

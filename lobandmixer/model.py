@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SWING = 0.45
 LO_PERIOD = 1 / 880e6
 LO_EDGE = 30e-12
-TONE_START = 100e-9
-TONE_WINDOW = 200e-9
+RUNNING_WINDOWS = {"high": 100e-9, "low": 350e-9}
 IF_START = 60e-9
 IF_WINDOW = 100e-9
 TEST_CURRENT = 20e-6
@@ -34,8 +33,29 @@ def deck(bench, header, netlist=None, model=None):
     return "\n".join(lines) + "\n.end\n"
 
 
+def running_levels(folder):
+    """({level: tone lines at the IF}, {level: available dBm per tone}) of a two-tone with the LO running."""
+    traces = waves.read(folder / "running_tones.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "v(amplitude)"])
+    time = traces["time"]
+    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], RUNNING_WINDOWS["high"], spectrum.WINDOW), post.LO)
+    pins, output = traces["v(rfp)"] - traces["v(rfn)"], traces["v(ifp)"] - traces["v(ifn)"]
+    lines, powers = {}, {}
+    for level, start in RUNNING_WINDOWS.items():
+        source = waves.uniform(time, traces["v(amplitude)"], start, spectrum.WINDOW, spectrum.POINTS)
+        if np.ptp(source) > 1e-9 * np.max(source):
+            raise BenchError(f"the RF level moves inside the {level} window")
+        powers[level] = waves.dbm(float(source[0]))
+        lines[level] = fit.tone_lines(time, pins, output, start, spectrum.WINDOW, shift=post.LO)
+    return lines, powers
+
+
+def running_iip3(folder):
+    lines, powers = running_levels(folder)
+    return fit.running_iip3(lines["high"], lines["low"], powers["high"], powers["low"])
+
+
 def fitted(folder, vdd):
-    """The model's parameters, and the block figures they came from, out of the fit and switching runs."""
+    """The model's parameters, and the block figures they came from, out of the fit, switching and running two-tone runs."""
     point = waves.read(folder / "fit_op.raw", ["supply_current", "if_common"], sweep=None)
     states, gains, admittance = [], [], None
     for path in sorted(folder.glob("fit_state_*.raw")):
@@ -49,25 +69,25 @@ def fitted(folder, vdd):
         raise BenchError(f"{folder} holds no run with the pair on")
     table = fit.switching_table(states, gains)
     r_in, c_in = fit.termination(admittance, post.RF)
-    levels = {}
-    for level in ("high", "low"):
-        run = waves.read(folder / f"fit_tones_{level}.raw", ["if_current", "pins"])
-        levels[level] = fit.tone_lines(run["time"], run["pins"], run["if_current"], TONE_START, TONE_WINDOW)
-    tone_gain, a2, a3, phase = fit.cubic(levels["high"], levels["low"])
     running = waves.read(folder / "switching.raw", ["drive", "v(lo)", "v(ifp)", "v(ifn)"])
     time = running["time"]
     spectrum.check_clock(waves.frequency(time, running["v(lo)"], IF_START, IF_WINDOW), 1 / LO_PERIOD)
     held, switching = fit.transistor_switching(time, running["drive"], SWING, table, LO_PERIOD)
     test = TEST_CURRENT * np.sin(2 * np.pi * post.IF * time)
     r_out, c_out = fit.output(fit.impedance(time, running["v(ifp)"] - running["v(ifn)"], test, IF_START, IF_WINDOW, post.IF), post.IF)
+    slope = fit.lo_slope(switching, vdd / 2, vdd, LO_PERIOD, LO_EDGE)
+    # Fit no quadratic: the tanh is odd over the LO period, so the model's a2 reaches no IF line.
+    tones, powers = running_levels(folder)
+    a3, _, phase, spread = fit.running_cubic(tones["high"], tones["low"], 0.0, slope, vdd / 2, vdd, LO_PERIOD, LO_EDGE)
     parameters = {
-        "r_in": r_in, "c_in": c_in, "gm": abs(gains[states.index(1.0)]) * held, "a2": a2, "a3": a3,
-        "lo_threshold": vdd / 2, "lo_slope": fit.lo_slope(switching, vdd / 2, vdd, LO_PERIOD, LO_EDGE),
+        "r_in": r_in, "c_in": c_in, "gm": abs(gains[states.index(1.0)]) * held, "a2": 0.0, "a3": a3,
+        "lo_threshold": vdd / 2, "lo_slope": slope,
         "r_out": r_out, "c_out": c_out, "v_cm": float(point["if_common"][0]), "i_supply": float(point["supply_current"][0]),
     }
     figures = {
-        "gm_ms": parameters["gm"] * 1e3, "tone_gm_ms": tone_gain * 1e3, "a2_per_v": a2, "a3_per_v2": a3,
-        "im3_phase_deg": phase, "block_iip3_dbm": fit.input_ip3(a3, r_in), "switching_efficiency": switching / (4 / np.pi), "driven_share": held,
+        "gm_ms": parameters["gm"] * 1e3, "a3_per_v2": a3, "im3_phase_deg": phase, "im3_side_spread_db": spread,
+        "transistor_iip3_dbm": fit.running_iip3(tones["high"], tones["low"], powers["high"], powers["low"]),
+        "switching_efficiency": switching / (4 / np.pi), "driven_share": held,
         "lo_slope_mv": parameters["lo_slope"] * 1e3, "r_in_ohm": r_in, "c_in_ff": c_in * 1e15,
         "r_out_ohm": r_out, "c_out_ff": c_out * 1e15, "v_cm_v": parameters["v_cm"],
     }
@@ -92,19 +112,23 @@ def run():
         raise BenchError(f"{missing} is not set") from None
     waves.simulate(folder, "fit", deck("benches/model/fit.sp", header, netlist))
     waves.simulate(folder, "switching", deck("benches/model/switching.sp", header, netlist))
+    waves.simulate(folder, "running_tones", deck("benches/model/running_tones.sp", header, netlist))
     parameters, figures = fitted(folder, vdd)
     model = folder / "model.spice"
     model.write_text(model_netlist(parameters, corner))
-    for bench in ("conversion", "twotone"):
-        waves.simulate(folder / "model", bench, deck(f"benches/{bench}.sp", header, model=model))
+    for bench in ("benches/conversion.sp", "benches/twotone.sp", "benches/model/running_tones.sp"):
+        waves.simulate(folder / "model", Path(bench).stem, deck(bench, header, model=model))
     waves.simulate(folder / "transistors", "conversion", deck("benches/conversion.sp", header, netlist))
     modelled = post.conversion(folder / "model")
     transistors = post.conversion(folder / "transistors")
+    running = running_iip3(folder / "model")
     return {
         "gain_error_db": abs(modelled["gain_db"] - transistors["gain_db"]),
         "model_gain_db": modelled["gain_db"],
         "transistor_gain_db": transistors["gain_db"],
         "model_iip3_dbm": post.twotone(folder / "model")["iip3_dbm"],
+        "model_iip3_error_db": abs(running - figures["transistor_iip3_dbm"]),
+        "model_running_iip3_dbm": running,
     } | figures
 
 

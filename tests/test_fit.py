@@ -1,68 +1,118 @@
 import numpy as np
 import pytest
 
-from lobandmixer import fit, model
+from lobandmixer import fit, model, waves
 from lobandmixer.waves import BenchError
 from rawfile import write
 
 STEP = 2e-12
+LO_PERIOD = 1 / 880e6
 
 
-def two_tone(amplitude, a1, a2, a3, delay=0.0):
-    """Pins and output of a memoryless cubic driven by two sine tones of one amplitude at 900 and 905 MHz."""
-    time = np.arange(0, 300e-9 + STEP, STEP)
-    pins = amplitude * (np.sin(2 * np.pi * 900e6 * time) + np.sin(2 * np.pi * 905e6 * time))
-    shifted = amplitude * (np.sin(2 * np.pi * 900e6 * (time - delay)) + np.sin(2 * np.pi * 905e6 * (time - delay)))
-    return time, pins, a1 * (shifted + a2 * shifted ** 2 + a3 * shifted ** 3)
+def square_mixer(amplitude, a3, side_scale=1.0, length=200e-9):
+    """Pins and IF lines of a memoryless cubic switched by a sine 880 MHz LO through a tanh of its own, two tones
+    of one amplitude; side_scale enlarges the 30 MHz IM3 line."""
+    time = np.arange(0, length + STEP / 2, STEP)
+    pins = amplitude * (np.cos(2 * np.pi * 900e6 * time) + np.cos(2 * np.pi * 905e6 * time + 0.4))
+    output = 7e-3 * (pins + a3 * pins ** 3) * np.tanh(4 * np.cos(2 * np.pi * 880e6 * time + 0.3))
+    lines = fit.tone_lines(time, pins, output, 0.0, length, 8000, shift=880e6)
+    lines["im3_high"] *= side_scale
+    return lines
 
 
-def levels(a1, a2, a3, high=0.06, low=0.0425):
-    return [fit.tone_lines(*two_tone(amplitude, a1, a2, a3)[:2], two_tone(amplitude, a1, a2, a3)[2], 100e-9, 200e-9)
-            for amplitude in (high, low)]
+def running_levels(a3, high=0.045, side_scale=1.0):
+    return [square_mixer(amplitude, a3, side_scale) for amplitude in (high, high / 10 ** (3 / 20))]
 
 
-@pytest.mark.parametrize("a1, a2, a3", [(6e-3, 0.4, -8.0), (4e-3, -0.25, -3.0), (5e-3, 0.1, 5.0)])
-def test_cubic_recovers_known_terms(a1, a2, a3):
-    high, low = levels(a1, a2, a3)
-    gain, second, third, phase = fit.cubic(high, low)
-    assert gain == pytest.approx(a1, rel=0.01)
-    assert second == pytest.approx(a2, rel=0.01)
+def running_cubic(high, low):
+    return fit.running_cubic(high, low, 0.0, 0.19, 0.6, 1.2, LO_PERIOD, 30e-12)
+
+
+@pytest.mark.parametrize("a3", [-2.0, -0.5])
+def test_running_cubic_recovers_a_known_cubic_through_another_switch(a3):
+    # Any switch converts the cubic as the model's does, so the fit returns the cubic that made the lines.
+    third, _, phase, spread = running_cubic(*running_levels(a3))
     assert third == pytest.approx(a3, rel=0.01)
     assert abs(phase) < 1
+    assert spread < 0.05
 
 
-def test_cubic_keeps_the_sign_of_a_compressing_term():
-    high, low = levels(5e-3, 0.0, -6.0)
-    assert fit.cubic(high, low)[2] < 0
+def test_running_cubic_fits_the_larger_side():
+    third, side, _, spread = running_cubic(*running_levels(-1.0, side_scale=1.5))
+    assert side == "im3_high"
+    assert third == pytest.approx(-1.5, rel=0.01)
+    assert spread == pytest.approx(20 * np.log10(1.5), abs=0.02)
 
 
-def test_cubic_reads_a_delayed_output_as_the_same_cubic():
-    lines = []
-    for amplitude in (0.06, 0.0425):
-        time, pins, output = two_tone(amplitude, 5e-3, 0.0, -6.0, delay=0.1e-9)
-        lines.append(fit.tone_lines(time, pins, output, 100e-9, 200e-9))
-    assert fit.cubic(*lines)[2] == pytest.approx(-6.0, rel=0.01)
+def test_running_cubic_refuses_an_expanding_product():
+    with pytest.raises(BenchError, match="expands"):
+        running_cubic(*running_levels(2.0))
 
 
-def test_cubic_refuses_a_product_that_does_not_rise_three_to_one():
-    high, low = levels(5e-3, 0.0, -6.0)
-    low = dict(low, im3_low=high["im3_low"] * 0.5)
+def test_running_cubic_refuses_a_product_that_does_not_rise_three_to_one():
+    high, low = running_levels(-1.0)
     with pytest.raises(BenchError, match="rises"):
-        fit.cubic(high, low)
+        running_cubic(high, dict(low, im3_low=high["im3_low"] * 0.5))
 
 
-def test_cubic_refuses_a_missing_line():
-    high, low = levels(5e-3, 0.0, -6.0)
+def test_running_cubic_refuses_a_missing_line():
+    high, low = running_levels(-1.0)
     del low["im3_high"]
     with pytest.raises(BenchError, match="lacks im3_high"):
-        fit.cubic(high, low)
+        running_cubic(high, low)
 
 
-def test_intercept_of_a_known_cubic():
+def test_model_switching_keeps_the_cubic():
+    lines = fit.switched_lines(0.045, 0.045j, 0.0, -1.5, 0.19, 0.6, 1.2, LO_PERIOD, 30e-12)
+    k = lines["im3_low"] / lines["first"] / (0.045 * np.conj(0.045j))
+    assert k.real == pytest.approx(3 / 4 * -1.5, rel=0.02)
+
+
+def test_held_cubic_stops_at_its_peak():
+    peak = np.sqrt(1 / 3)
+    assert fit.held_cubic(np.array([2.0, -2.0]), 0.0, -1.0) == pytest.approx([peak * 2 / 3, -peak * 2 / 3])
+    assert fit.held_cubic(np.array([0.1]), 0.5, -1.0) == pytest.approx([0.1 + 0.005 - 0.001])
+
+
+def test_running_iip3_of_a_known_cubic():
     # a3 = -4/3 /V^2 puts the intercept at 1 V per tone on the pins, 2 V of EMF behind 100 ohm into 100 ohm
-    assert fit.input_ip3(-4 / 3, 100.0) == pytest.approx(10 * np.log10(4 / 800 / 1e-3), abs=1e-9)
+    high, low = running_levels(-4 / 3, high=0.02)
+    powers = [waves.dbm(2 * 0.02), waves.dbm(2 * 0.02 / 10 ** (3 / 20))]
+    assert fit.running_iip3(high, low, *powers) == pytest.approx(10 * np.log10(4 / 800 / 1e-3), abs=0.02)
+    with pytest.raises(BenchError, match="rises"):
+        fit.running_iip3(high, dict(low, first=low["first"] * 2), *powers)
+
+
+def running_run(folder, a3=-4 / 3, steady=True):
+    """A running two-tone raw file as benches/model/running_tones.sp writes it, of a cubic switched by a sine LO."""
+    time = np.arange(0, 550e-9 + 5e-12 / 2, 5e-12)
+    emf = np.where(time < 300e-9, waves.emf(-20), waves.emf(-23))
+    if not steady:
+        emf = emf * (1 + 0.01 * (time > 200e-9))
+    pins = emf / 2 * (np.sin(2 * np.pi * 900e6 * time) + np.sin(2 * np.pi * 905e6 * time))
+    lo = 0.6 + 0.6 * np.sin(2 * np.pi * 880e6 * time)
+    output = 7e-3 * 300 * (pins + a3 * pins ** 3) * np.tanh(4 * (lo - 0.6) / 0.6)
+    write(folder / "running_tones.raw", {"time": time, "v(rfp)": pins / 2, "v(rfn)": -pins / 2, "v(ifp)": 0.45 + output / 2,
+                                          "v(ifn)": 0.45 - output / 2, "v(lo)": lo, "v(amplitude)": emf})
+
+
+def test_running_iip3_of_a_run(tmp_path):
+    running_run(tmp_path)
+    assert model.running_iip3(tmp_path) == pytest.approx(10 * np.log10(4 / 800 / 1e-3), abs=0.05)
+
+
+def test_running_iip3_refuses_a_level_that_moves_in_a_window(tmp_path):
+    running_run(tmp_path, steady=False)
+    with pytest.raises(BenchError, match="moves"):
+        model.running_iip3(tmp_path)
+
+
+def test_running_iip3_refuses_a_truncated_run(tmp_path):
+    running_run(tmp_path)
+    data = (tmp_path / "running_tones.raw").read_bytes()
+    (tmp_path / "running_tones.raw").write_bytes(data[: len(data) // 2])
     with pytest.raises(BenchError):
-        fit.input_ip3(0.5, 100.0)
+        model.running_iip3(tmp_path)
 
 
 def test_square_drive_switches_with_four_over_pi():

@@ -28,22 +28,4 @@ foreach state 1.2 1 0.8 0.6 0.5 0.4 0.3 0.25 0.2 0.15 0.1 0.05 0
   let input_admittance = (v(source_p) - v(frozen_rfp))/50/v(frozen_rfp, frozen_rfn)
   write fit_state_{$state}.raw gain input_admittance
 end
-
-* two tones at 900 and 905 MHz, pair on, each -20 dBm then -23 dBm available (EMF 89.44 and 63.32 mV)
-alterparam state=1
-alterparam rf_ac=0
-alterparam rf_tone=0.08944
-alterparam rf_second=0.08944
-reset
-tran 20p 300n 0 20p
-let if_current = i(vmeter_ifp) - i(vmeter_ifn)
-let pins = v(frozen_rfp) - v(frozen_rfn)
-write fit_tones_high.raw if_current pins
-alterparam rf_tone=0.06332
-alterparam rf_second=0.06332
-reset
-tran 20p 300n 0 20p
-let if_current = i(vmeter_ifp) - i(vmeter_ifn)
-let pins = v(frozen_rfp) - v(frozen_rfn)
-write fit_tones_low.raw if_current pins
 .endc
