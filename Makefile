@@ -5,6 +5,8 @@ TEMP ?=
 VIEW ?= extracted
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# Set PDK for every tool: the kit's xschemrc sources $(PDK_ROOT)/$(PDK), and a machine may export another kit.
+export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(filter-out lbm_mixer,$(basename $(notdir $(wildcard layout/lbm_*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -15,7 +17,7 @@ OSDI := build/model/lbm_mixer.osdi
 MODEL_CORNER ?= slow_cold
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lbm_mixer.spice
 
 # CORNER takes the process (tt, ss, ff) or a corner's name; VDD and TEMP move it off its own, within what the
 # kit's models cover: thin-oxide VGS up to 1.65 V and -40 to 125 C ("SG13G2 Process Specification", section 2).
@@ -24,10 +26,10 @@ $(if $(TEMP),$(if $(shell awk 'BEGIN { exit !($(TEMP) + 0 >= -40 && $(TEMP) + 0 
 corner_name = $(or $(filter tt slow_cold fast_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot),$(error CORNER=$(CORNER) is none of tt ss ff slow_cold fast_hot))
 conditions = --corner $(corner_name) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 view = $(if $(filter schematic,$(VIEW)),--schematic,$(if $(filter extracted,$(VIEW)),,$(error VIEW=$(VIEW) is neither schematic nor extracted)))
-inputs = setup netlist $(OSDI) $(if $(filter extracted,$(VIEW)),pex)
+inputs = setup netlist $(OSDI) $(if $(filter extracted,$(VIEW)),pex,build/extracted/lbm_wires.spice)
 sim = signoff sim $(CONFIG)
 
-.PHONY: setup netlist symbols picture tran twotone cmfb noise mc budget power block test check layout lvs pex model datasheet clean
+.PHONY: setup netlist symbols picture crossings tran twotone cmfb noise mc budget power block test check layout lvs pex model datasheet clean
 
 setup: build/.python
 
@@ -49,6 +51,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sc
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@ holds no .subckt $*"; rm -f $@; exit 1; }
+
+# The macro's LVS source: the drawn cells' netlists under the hand-written top, without its wire loads.
+build/netlist/lbm_mixer.spice: spice/lbm_mixer.spice $(DRAWN:%=build/netlist/%.spice)
+	{ cat $(DRAWN:%=build/netlist/%.spice); grep -v '^xwires\|^\.include' $<; } > $@
 
 tran: $(inputs)
 	$(sim) conversion $(conditions) $(view)
@@ -77,10 +83,10 @@ budget: setup netlist
 	  for cell in $(budget_cells); do echo .include $(CURDIR)/build/netlist/$$cell.spice; done; \
 	  tail -n +2 benches/budget.sp | sed -e 's#^\.include \.\./#.include $(CURDIR)/#' -e 's#^\.include frozen#.include $(CURDIR)/benches/frozen#'; \
 	} > $(budget_folder)/run.sp
-	cd $(budget_folder) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	cd $(budget_folder) && ngspice -b run.sp > run.log 2>&1
 	cd $(budget_folder) && PYTHONPATH=$(CURDIR) SIGNOFF_DIR=$$PWD SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' header.spice) $(PYTHON) -m lobandmixer.post budget
 
-# Supply power of each block with the LO running, extracted core, outside the configuration like budget.
+# Supply power of each block with the LO running, extracted blocks, outside the configuration like budget.
 power_folder = build/power/$(corner_name)
 power_netlists = $(foreach cell,lbm_core lbm_gmbias lbm_load lbm_lobuf lbm_bias,$(if $(filter $(cell),$(DRAWN)),build/extracted/$(cell)_merged.spice,build/netlist/$(cell).spice))
 
@@ -92,7 +98,7 @@ power: setup netlist pex
 	  for netlist in $(power_netlists); do echo .include $(CURDIR)/$$netlist; done; \
 	  tail -n +2 benches/power.sp | sed -e 's#^\.include \.\./#.include $(CURDIR)/#'; \
 	} > $(power_folder)/run.sp
-	cd $(power_folder) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	cd $(power_folder) && ngspice -b run.sp > run.log 2>&1
 	@! grep -E '^(Error|error)' $(power_folder)/run.log
 	@grep -E '^[a-z]+_mw += ' $(power_folder)/run.log | awk '{print $$1, $$2, $$3}' | tee $(power_folder)/power.txt
 	@test $$(wc -l < $(power_folder)/power.txt) -eq 6 || { echo "$(power_folder)/run.log lacks a block's power"; exit 1; }
@@ -106,7 +112,7 @@ block: setup netlist
 	@rm -rf $(block_folder) && mkdir -p $(block_folder)
 	$(PYTHON) tools/header.py $(corner_name) $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP)) $(if $(PASSIVES),res=$(PASSIVES) cap=$(PASSIVES)) > $(block_folder)/header.spice
 	cp build/netlist/*.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(block_folder)/
-	cd $(block_folder) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/blocks/$(BENCH).sp > run.log 2>&1; \
+	cd $(block_folder) && ngspice -b $(CURDIR)/benches/blocks/$(BENCH).sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ += ' run.log; exit $$status
 
 test: setup
@@ -117,28 +123,39 @@ check: test netlist pex $(OSDI)
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run $$config || exit 1; done
 
 # DRAWN CELLS
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/lbm_mixer.gds
 
 build/layout/%.gds: layout/%.tcl layout/drawing.tcl tools/extblock.py
 	@mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	$(PYTHON) tools/extblock.py $@
 
-picture: doc/lbm_core.png
+# The macro keeps its cells' GDS as they are: no EXTBlock pass of its own.
+build/layout/lbm_mixer.gds: layout/lbm_mixer.tcl layout/drawing.tcl $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
-doc/lbm_core.png: build/layout/lbm_core.gds tools/layout_png.py
-	klayout -zz -r tools/layout_png.py
+picture: doc/lbm_core.png doc/lbm_mixer.png
 
-lvs: $(EXTRACTED)
+doc/%.png: build/layout/%.gds tools/layout_png.py
+	klayout -zz -rd cell=$* -r tools/layout_png.py
+
+lvs: $(EXTRACTED) build/extracted/lbm_mixer.spice
 
 # An empty merged makes signoff write Magic's own netlist instead of copying the merged one.
 build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $* -D merged= --to $(dir $@)
 
-pex: $(MERGED)
+pex: $(MERGED) build/extracted/lbm_mixer_merged.spice build/extracted/lbm_wires.spice
 
-build/extracted/%_merged.spice: build/extracted/%.spice lobandmixer/extraction.py lobandmixer/netlist.py
+build/extracted/%_merged.spice: build/extracted/%.spice lobandmixer/extraction.py lobandmixer/netlist.py | build/.python
 	$(PYTHON) -m lobandmixer.extraction $< $@ $*
+
+build/extracted/lbm_wires.spice: build/extracted/lbm_mixer.spice spice/lbm_mixer.spice $(EXTRACTED) lobandmixer/wires.py | build/.python
+	$(PYTHON) -m lobandmixer.wires $< spice/lbm_mixer.spice $(EXTRACTED) $@
+
+# The whole drawn mixer where the corners' pairings cross, outside CI (doc/crossings.rst)
+crossings: setup netlist pex $(OSDI)
+	signoff sim benches/crossings.toml gates gm_loop --corner fast_hot_low,slow_cold_high,slow_cold_bcs,fast_hot_wcs -j 4 --out build/crossings
 
 # MODEL
 $(OSDI): model/lbm_mixer.va
@@ -155,11 +172,13 @@ model: setup netlist pex $(OSDI)
 	$(PYTHON) -m lobandmixer.sweeps $(model_folder) $(MODEL_CORNER)
 
 # From a clean clone this runs the sign-off, the model's sweeps and the power run first.
-datasheet: build/signoff/lobandmixer/report.json build/signoff/lbm_core/report.json build/model/$(MODEL_CORNER)/sweeps.json
+REPORTS := $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
+
+datasheet: $(REPORTS) build/model/$(MODEL_CORNER)/sweeps.json
 	$(MAKE) power CORNER=tt
 	$(PYTHON) -m lobandmixer.datasheet
 
-build/signoff/lobandmixer/report.json build/signoff/lbm_core/report.json:
+$(REPORTS):
 	$(MAKE) check
 
 build/model/$(MODEL_CORNER)/sweeps.json:

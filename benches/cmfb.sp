@@ -12,7 +12,8 @@ xrunning_gmbias vdd 0 running_gate_bias running_ib_gm running_disable lbm_gmbias
 xrunning_load vdd 0 running_ifp running_ifn running_trim running_ib_load vdd running_disable lbm_load
 xrunning_lobuf vdd 0 running_lo running_gp running_gn running_ib_lobuf vdd lbm_lobuf
 xrunning_bias vdd 0 running_iref running_ib_gm running_ib_mirror running_ib_load running_ib_lobuf vdd running_disable lbm_bias
-xrunning_wires 0 running_gp running_gn running_ifp running_ifn running_trim running_gate_bias lbm_wires
+xrunning_wires 0 vdd running_rfp running_rfn running_lo running_ifp running_ifn running_iref vdd running_gate_bias
++ running_ib_gm running_ib_mirror running_ib_load running_ib_lobuf running_trim running_gp running_gn running_disable lbm_wires
 vrunning_lo running_losource 0 pulse(0 {vdd} 0 30p 30p {0.5/880e6-30p} {1/880e6})
 rrunning_lo running_losource running_lo 50
 rrunning_rfp running_rfp 0 50

@@ -18,7 +18,8 @@ vmeter_ifn frozen_core_ifn frozen_ifn 0
 xfrozen_load vdd 0 frozen_ifp frozen_ifn trim_drive frozen_ib_load vdd frozen_disable lbm_load
 xfrozen_lobuf vdd 0 frozen_lo frozen_gp frozen_gn frozen_ib_lobuf vdd lbm_lobuf
 xfrozen_bias vdd 0 frozen_iref frozen_ib_gm frozen_ib_mirror frozen_ib_load frozen_ib_lobuf vdd frozen_disable lbm_bias
-xfrozen_wires 0 frozen_qgp frozen_qgn frozen_ifp frozen_ifn trim_drive frozen_gate_bias lbm_wires
+xfrozen_wires 0 vdd frozen_rfp frozen_rfn frozen_lo frozen_ifp frozen_ifn frozen_iref vdd frozen_gate_bias frozen_ib_gm
++ frozen_ib_mirror frozen_ib_load frozen_ib_lobuf trim_drive frozen_qgp frozen_qgn frozen_disable lbm_wires
 vfrozen_gp frozen_qgp frozen_gp dc {-swing*state}
 vfrozen_gn frozen_qgn frozen_gn dc {swing*state}
 rfrozen_lo frozen_lo 0 50

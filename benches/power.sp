@@ -15,7 +15,7 @@ xgmbias gmbias_vdd 0 gate_bias ib_gm disable lbm_gmbias
 xload load_vdd 0 ifp ifn vtrim ib_load load_vdd disable lbm_load
 xlobuf lobuf_vdd 0 lo gp gn ib_lobuf lobuf_vdd lbm_lobuf
 xbias bias_vdd 0 iref ib_gm ib_mirror ib_load ib_lobuf bias_vdd disable lbm_bias
-xwires 0 gp gn ifp ifn vtrim gate_bias lbm_wires
+xwires 0 core_vdd rfp rfn lo ifp ifn iref load_vdd gate_bias ib_gm ib_mirror ib_load ib_lobuf vtrim gp gn disable lbm_wires
 
 rsourcep rfp 0 50
 rsourcen rfn 0 50

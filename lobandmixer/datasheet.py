@@ -12,7 +12,9 @@ from . import waves
 from .waves import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGURATIONS = ("lobandmixer", "lbm_core")
+# Rows from the whole mixer and the macro; every configuration for the CPU table and the verdicts.
+CONFIGURATIONS = ("lobandmixer", "lbm_mixer")
+CELLS = ("lbm_core", "lbm_gmbias", "lbm_load", "lbm_lobuf", "lbm_bias")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 MODEL_CORNER = "slow_cold"
 DOC = ROOT / "doc"
@@ -28,14 +30,16 @@ BUDGET = {
     "model_gain": "0.2 dB",
     "nf_ssb": "19 to 21 dB",
 }
-VIEW = {"model_conv_gain": "model", "model_iip3": "model", "model_gain": "model against extracted core"}
+VIEW = {"model_conv_gain": "model", "model_iip3": "model", "model_gain": "model against extracted blocks",
+        "model_iip3_error": "model against extracted blocks"}
 
 PORTS = [
     ("vdd, vss", "supply", "1.08 to 1.32 V"),
     ("rfp, rfn", "input", "RF at 900 MHz, 100 ohm differential termination on chip, pins at 0 V DC"),
     ("lo", "input", "LO clock at 880 MHz, CMOS levels (benches: a pulse behind 50 ohm with 30 ps edges)"),
     ("ifp, ifn", "output", "IF at 20 MHz into 1 kohm per side to a floating midpoint and 1 pF per side"),
-    ("iref", "input", "50 uA reference current pushed into the pin"),
+    ("iref", "input", "50 uA reference current pushed into the pin while en is high; stopped by the SoC while en is low"),
+    ("en", "input", "power-down, CMOS levels, high is on"),
 ]
 CONDITIONS = [
     ("supply", "1.08 to 1.32 V"), ("temperature", "-40 to 85 C"), ("RF", "900 MHz"), ("LO", "880 MHz"),
@@ -115,7 +119,7 @@ def row_table(pending):
             numbers = [item[1] for item in found]
             unit = f" {spec['unit']}" if spec.get("unit") else ""
             spread = f"{_number(min(numbers))} to {_number(max(numbers))}{unit}" if len(numbers) > 1 else ""
-            view = VIEW.get(name) or ("extracted" if configuration == "lbm_core" else "extracted core, other blocks schematic")
+            view = VIEW.get(name) or ("macro's merged extraction" if configuration == "lbm_mixer" else "blocks' merged extractions, macro's wires")
             met = all(_met(spec, number) for number in numbers)
             status = ("met" if met else "missed") + (", stretch" if spec.get("stretch") else "")
             lines.append([name, spec.get("about", ""), limit, BUDGET.get(name, ""), f"{_number(value)}{unit} ({where})", spread, view, status])
@@ -256,20 +260,20 @@ def _commit():
 def write():
     pending = _pending()
     rows = row_table(pending)
-    reports = {name: _report(name) for name in CONFIGURATIONS}
+    reports = {name: _report(name) for name in CONFIGURATIONS + CELLS}
     sweeps_path = ROOT / "build/model" / MODEL_CORNER / "sweeps.json"
     if not sweeps_path.exists():
         raise BenchError(f"{sweeps_path} is missing: run make model first")
     sweeps = json.loads(sweeps_path.read_text())
     power = _power()
-    area = reports["lbm_core"][0]["figures"].get("lbm_core.area_um2")
-    if area is None:
-        raise BenchError("the lbm_core run reports no area")
+    areas = {name: reports[name][0]["figures"].get(f"{name}.area_um2") for name in ("lbm_mixer",) + CELLS}
+    if None in areas.values():
+        raise BenchError("a drawn cell's run reports no area")
     plots(sweeps)
     run_dates = {name: datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
                  for name, (report, path) in reports.items()}
     verdicts = {name: report["verdict"] for name, (report, _) in reports.items()}
-    times = [(f"{configuration}: {bench}", runs, seconds / 60) for configuration in CONFIGURATIONS
+    times = [(f"{configuration}: {bench}", runs, seconds / 60) for configuration in CONFIGURATIONS + CELLS
              for bench, (runs, seconds) in sorted(_bench_times(configuration).items())]
     total = sum(item[2] for item in times)
     blocks = [("lbm_core: transconductor, mirrors and quad", power["core"]), ("lbm_gmbias: replica bias loop", power["gmbias"]),
@@ -285,14 +289,14 @@ lobandmixer datasheet
 lobandmixer is a double-balanced downconversion mixer for the 900 MHz receive path of a sub-GHz radio on IHP
 SG13G2 at 1.2 V. It is a current folded mirror mixer: the transconductor and the switching quad sit in
 separate branches joined by PMOS current mirrors with a ratio of 3, so no branch stacks more than two
-transistors. The transconductor, mirrors and quad are drawn and extracted (lbm_core); the replica bias loop,
-IF load with its common-mode loop, LO buffer and bias are transistor schematics. The IP has no digital logic:
-the LO buffer is transistor-level, so the sign-off's logic items (a self-checking bench, a reset test in
-Icarus, the OpenROAD flow and a logic fault) do not apply.
+transistors. Every block is drawn, and the macro lbm_mixer places the five cells with its own rails, straps
+and pins. The IP has no digital logic: the LO buffer is transistor-level, so the sign-off's logic items (a
+self-checking bench, a reset test in Icarus, the OpenROAD flow and a logic fault) do not apply. With en low the
+macro draws only leakage.
 
-Figures come from the `signoff run` of both configurations at commit {_commit()}
-(lobandmixer: {verdicts['lobandmixer']}, {run_dates['lobandmixer']}; lbm_core: {verdicts['lbm_core']},
-{run_dates['lbm_core']}), from `make model` ({sweeps['run']}) and from `make power` at tt.
+Figures come from the `signoff run` of every configuration at commit {_commit()}
+({"; ".join(f"{name}: {verdicts[name]}, {run_dates[name]}" for name in verdicts)}), from `make model`
+({sweeps['run']}) and from `make power` at tt.
 
 Ports
 -----
@@ -308,21 +312,22 @@ Rows against their limits
 -------------------------
 
 Worst is the value nearest the limit over the corners (and over the 16 mismatch samples for iip2). In
-signoff/lobandmixer.toml the core is its merged extraction and the other blocks their schematics with
-estimated wire loads; signoff/lbm_core.toml judges the core alone. The noise figure is an estimate from .noise
-at frozen LO states, since ngspice has no periodic noise analysis.
+signoff/lobandmixer.toml every block is its merged extraction and the nets between them carry the capacitance
+that Magic extracts from the macro's own wires; signoff/lbm_mixer.toml simulates the whole macro's one merged
+extraction. The noise figure is an estimate from .noise at frozen LO states, since ngspice has no periodic
+noise analysis.
 
 {rst_table(["Row", "What", "Limit", "Budget", "Worst (where)", "Range", "View", "Status"], rows)}
 
 The model's own rows (model_conv_gain, model_iip3) hold the Verilog-A model to the specification's limits,
-since its fit follows any slip in the core. Against the transistors at {sweeps['corner']} (make model):
+since its fit follows any slip in the core, and model_iip3_error holds its IIP3 within 1 dB of the
+transistors' from two tones with the LO running. Against the transistors at {sweeps['corner']} (make model):
 
 {rst_table(["Bench", "Input (dBm)", "Figure", "Model", "Transistors", "Difference (dB)"],
         [[spot['bench'], f"{spot['input_dbm']:.1f}", spot['figure'], f"{spot['model']:.2f}", f"{spot['transistors']:.2f}", f"{spot['difference_db']:+.2f}"] for spot in spots])}
 
-The model's conversion gain is fitted within 0.1 dB; its cubic comes from a two-tone with the pair fully on,
-so it leaves out the quad's distortion while it switches and reads IIP3 about 2 dB high, and its compression
-is softer than the transistors' above -10 dBm.
+The model's conversion gain is fitted within 0.1 dB, and its cubic comes from a two-tone with the LO running,
+so it carries the quad's distortion while it switches.
 
 Curves
 ------
@@ -338,7 +343,7 @@ Curves
 Power by block
 --------------
 
-Supply power of each block's vdd pin with the LO running and no RF, tt, extracted core (`make power`).
+Supply power of each block's vdd pin with the LO running and no RF, tt, extracted blocks (`make power`).
 lbm_bias only sinks: the currents it sets are drawn through the other blocks' own vdd pins.
 
 {rst_table(["Block", "Power (mW)"], [[name, f"{value:.3f}"] for name, value in blocks] + [["total", f"{sum(power.values()):.3f}"]])}
@@ -346,9 +351,11 @@ lbm_bias only sinks: the currents it sets are drawn through the other blocks' ow
 Area
 ----
 
-The drawn core lbm_core is {area:.0f} um2 (57.8 x 106.5 um). The other blocks are not drawn yet.
+The macro lbm_mixer is {areas['lbm_mixer']:.0f} um2, its pins on metal at its edges.
 
-.. image:: lbm_core.png
+{rst_table(["Cell", "Area (um2)"], [[name, f"{area:.0f}"] for name, area in areas.items()])}
+
+.. image:: lbm_mixer.png
 
 CPU time
 --------

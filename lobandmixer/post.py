@@ -305,7 +305,51 @@ def wake(folder):
     return {"wake_us": seconds * 1e6, "settled_line_mv": amplitude * 1e3}
 
 
-BENCHES = {"conversion": conversion, "twotone": twotone, "compression": compression, "cmfb": cmfb, "noise": noise,
+def _crossings(time, values, level):
+    """(rising, falling) times at which a wave crosses level, by linear interpolation."""
+    above = values >= level
+    found = []
+    for edges in (np.nonzero(~above[:-1] & above[1:])[0], np.nonzero(above[:-1] & ~above[1:])[0]):
+        found.append(time[edges] + (level - values[edges]) * (time[edges + 1] - time[edges]) / (values[edges + 1] - values[edges]))
+    return found
+
+
+def _folded(delay, period, centre):
+    """A mean delay folded into one period about centre (0 for a skew, half a period for a duty)."""
+    turns = delay / period
+    return (turns - np.floor(turns - centre + 0.5)) * period
+
+
+def gate_edges(time, gp, gn, start, length):
+    """(skew in s, duty error in %) of the quad's gate lines as benches/lobuf_edges.sp defines them: gp rising
+    against gn falling and the reverse at each line's mid level, the worse; the duty of gp, gn and gp - gn about
+    50 %, the worst."""
+    inside = (time >= start) & (time <= start + length)
+    t = time[inside] - start
+    waves_in = {"gp": gp[inside], "gn": gn[inside], "difference": gp[inside] - gn[inside]}
+    edges = {}
+    for name, wave in waves_in.items():
+        level = 0.0 if name == "difference" else 0.5 * (wave.max() + wave.min())
+        rising, falling = _crossings(t, wave, level)
+        count = min(len(rising), len(falling))
+        if count < 10:
+            raise BenchError(f"{name} has {count} whole LO periods in the window, fewer than 10")
+        edges[name] = (rising[:count], falling[:count])
+    period = 1 / LO
+    skew = max(abs(_folded(np.mean(edges["gp"][0]) - np.mean(edges["gn"][1]), period, 0.0)),
+               abs(_folded(np.mean(edges["gp"][1]) - np.mean(edges["gn"][0]), period, 0.0)))
+    duty = max(abs(_folded(np.mean(falling) - np.mean(rising), period, 0.5) / period - 0.5) for rising, falling in edges.values())
+    return float(skew), float(duty * 100)
+
+
+def gates(folder):
+    figures = conversion(folder)
+    traces = waves.read(folder / "conversion.raw", ["v(xdut.gp)", "v(xdut.gn)"])
+    skew, duty = gate_edges(traces["time"], traces["v(xdut.gp)"], traces["v(xdut.gn)"], START, spectrum.WINDOW)
+    return {**figures, "gate_skew_ps": skew * 1e12, "gate_duty_error_pct": duty}
+
+
+BENCHES = {"conversion": conversion, "gates": gates, "twotone": twotone, "compression": compression, "cmfb": cmfb, "noise": noise,
            "budget": budget, "wake": wake}
 
 

@@ -155,3 +155,25 @@ def test_wake_with_a_truncated_file_fails(tmp_path):
     path.write_bytes(path.read_bytes()[:-1000])
     with pytest.raises(BenchError):
         post.wake(tmp_path)
+
+
+def _gate(time, delay, duty):
+    phase = ((time - delay) * post.LO) % 1.0
+    return np.where(phase < duty, 1.0, 0.2)
+
+
+def test_gate_edges_give_a_known_skew_and_duty():
+    time = np.arange(0, 500e-9, 1e-12)
+    period = 1 / post.LO
+    gp = _gate(time, 0.0, 0.52)
+    gn = _gate(time, period / 2 + 3e-12, 0.5)
+    skew, duty = post.gate_edges(time, gp, gn, 300e-9, 150e-9)
+    # gp falling at 0.52 of a period against gn rising 3 ps after the half
+    assert abs(skew - (0.02 * period - 3e-12)) < 0.2e-12
+    assert abs(duty - 2.0) < 0.05
+
+
+def test_gate_edges_of_a_stopped_clock_fail():
+    time = np.arange(0, 500e-9, 1e-12)
+    with pytest.raises(BenchError):
+        post.gate_edges(time, np.ones_like(time), np.zeros_like(time), 300e-9, 150e-9)
