@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn by reviewers who had no part in it. They worked
 concrete cases by hand at the worst corner and reported only faults they could show. The plan was
 changed as listed here, and no limit was eased. A second reading of the plan added row 12, and a review
-of the drawn-core plan added rows 13 to 17. The last column names the run or test that covers each row
+of the drawn-core plan added rows 13 to 17, and a review of the whole-macro plan rows 18, 19 and 22 (its
+rows 20, 21 and 23 concern the quadrature pair, which is not built yet). The last column names the run or test that covers each row
 and says where that run is still to come.
 
 .. list-table::
@@ -159,3 +160,30 @@ and says where that run is still to come.
        times).
      - row core_gain of ``signoff/lbm_core.toml`` at three corners (-4.09 to -4.54 dB against -4.80 dB);
        conv_gain on the extraction (4.47 to 5.51 dB).
+   * - 18
+     - In power-down lbm_load's two level-shift dividers (RB, and RBT2 with RBT1) still run from vdd through
+       rppd alone, 37 uA at tt and 45 uA at fast_hot. Gating only the plus path's first stage in lbm_lobuf
+       leaves the minus path, which lo drives alike, switching about 0.3 pF at 880 MHz.
+     - breaks pd_current
+     - Both dividers are fed through one PMOS switch (MSW, gate disable), so both see the same drop and the
+       target keeps its ratio. Both first stages of lbm_lobuf are NAND gates with en. The on-state rows
+       were rerun on the schematic at tt and slow_cold with the switches in (conversion, cmfb, loops,
+       model).
+     - row pd_current of ``signoff/lobandmixer.toml`` at three corners; the planted fault
+       ``lobuf_enable_tied`` (both NAND gates' en inputs on vdd) fails it.
+   * - 19
+     - In power-down the bench's iref source forces 50 uA into a pin with no path, which climbs until some
+       drain gives way, and the 50 uA shows in the supply.
+     - breaks pd_current
+     - lbm_bias shunts iref to vss with MSHUNT while en is low, and pulls every block's PMOS bias line to
+       vdd. The SoC stops iref while en is low, and the benches step iref with en.
+     - the powerdown bench prints iref's pin voltage with en low; lbm_bias's own row off_current holds the
+       sinks' leakage with en low and iref stopped.
+   * - 22
+     - The wake-up runs, the top level's conversions and the quadrature pair's runs push CI past 120
+       minutes on two cores.
+     - breaks CI
+     - Power-down current from one 100 ns run a corner and wake-up from one 1.3 us run a corner; each drawn
+       block's own row from a bench of a few seconds; the whole run timed pinned to two cores.
+     - the README's CPU table and the pinned run it records.
+

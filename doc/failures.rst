@@ -47,6 +47,11 @@ lbm_lobuf
 - **vbq moved 28 mV under mismatch.** The reference current came from a short-L PMOS mirror in weak
   inversion. A long-L bias diode and L = 2 um NMOS sinks in strong inversion bring it to 10 mV (one sigma,
   30 seeds at tt).
+- **Duty error up to 0.81 % once the first stages became NAND gates.** The power-down gates first kept the old
+  inverters' strength with stacks twice as wide (2 and 1.1 um), which moved the differential duty error from
+  0.09 to 0.81 % at slow_cold; wider stacks made it worse (2.6 %) and narrower ones swung it the other way. The
+  minus path's stack at 1 um with the plus path's at 2 um gives 0.36, 0.44 and 0.04 % and a skew of 0.7, 2.5
+  and 0.7 ps at tt, slow_cold and fast_hot (block bench ``lbm_lobuf``, schematic).
 - **Replica loop railed with vbq at 0.65 V.** The M4 replica's bias diode was fed by a PMOS source instead of
   a sink; it is now an NMOS sink.
 
@@ -68,8 +73,40 @@ lbm_core
   netlist instead of writing Magic's, so the merge ran on a merged file. ``make lvs`` now clears the merged
   path for that one call.
 
+lbm_bias
+--------
+
+- **Metal2 notches inside the generator's own devices.** At l = 1 um the sink fingers' full-length Metal2
+  stripes end 0.15 um from the gate strap (M2.b, 42 errors); ``viasrc 80 viadrn 80`` shortens them, as in the
+  core's bleeds. A one-sided gate strap with a via on it is below Metal2's minimum area, so each gets a pad.
+- **Via rows off the gate straps.** A device drawn with its gate contact on one side only is centred off its
+  own origin by 0.1 um, so the first script put its vias beside the strap.
+- **Sink ratios 4 to 14 % off iref.** Into the PMOS diodes of the blocks the sinks' drains sit 0.2 to 0.35 V
+  above the reference diode's, which DIBL turns into current, on the schematic as much as on the drawing. The
+  cell's row therefore holds each drain at the reference's voltage, where the drawn row's matching alone
+  shows (below 0.01 % on the schematic); the blocks were designed with the currents as they are.
+
+lbm_mixer
+---------
+
+- **gate_bias open between lbm_gmbias and the core.** The macro script's Metal4 riser stopped 0.2 um short of
+  its via wherever a line turned down onto a track, since it was drawn to end above the track; LVS found the
+  core's gate_bias apart from lbm_gmbias's. A riser now ends 0.2 um past the track on either side.
+- **Metal3 endcaps at Via3 (V3.c1).** The 0.2 um stubs into lbm_load's pins began 0.1 um before their vias,
+  which left 5 nm of Metal3 around the cut on three sides. They begin 0.15 um before it.
+- **Magic's hierarchical extraction was no use for the wire loads.** It put 3.1 pF on gp and 0.45 pF from rfp
+  to vdd, since it counts the cells' MIM plates where the top's wires touch them. The wire loads are now the
+  macro's flat extraction less each cell's own (lobandmixer.wires).
+
 Benches
 -------
+
+- **Power-down current read negative.** The LO's edges couple charge through the first stage's gates into
+  vdd, and the mean over whole LO periods kept about 0.1 uA of it, of either sign with the integration method
+  and tolerance (-0.11 uA at tt with gear at reltol 1e-4, +0.07 uA with trap, -0.008 uA at reltol 1e-5). The
+  leakage itself is below that at tt and slow_cold, so the bench prints the magnitude.
+- **Loop probe lost its device.** The loop benches moved a device's gate by its name, which an extraction
+  renumbers; they now find the one MOS with its gate on the amplifier's net and a channel end on a named net.
 
 - **A latched loop crashed its bench.** With the sensing amplifier's inputs swapped, the replica loop has no
   unity crossing, and the loop bench stopped without printing the diode current, which is a crash rather
@@ -120,6 +157,9 @@ Model
   two-tone raw file, which the reader refuses; 5 ps steps do not.
 - **Power by block not printed.** ``par()`` expressions work in a deck's ``.meas`` but not in ``meas`` inside
   ``.control``; the power bench forms each block's power with ``let`` and averages that.
+- **xschem netlists from the wrong kit.** The IHP kit's xschemrc sources the set-up of ``$PDK``, which this
+  machine sets to another kit, so the netlists came out with a Tcl error. The Makefile now exports
+  PDK=ihp-sg13g2 for every tool it starts.
 - **Stale core netlist.** lbm_core's netlist holds its blocks inline, but make rebuilt it only when
   lbm_core.sch changed, so a patch to lbm_mirror.sch reached LVS as a mismatch. Every netlist now depends on
   every schematic.
