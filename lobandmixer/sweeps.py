@@ -132,8 +132,9 @@ Model sweeps
 ============
 
 The long sweeps run on the Verilog-A model (model/lbm_mixer.va) fitted by the model bench on the extracted
-core at {results['corner']}. Run: {results['run']}. Transistor spot points come from the twotone and compression
-benches at the same corner on the extracted core (signoff sim, mismatch off), in the same run. The model's
+blocks at {results['corner']}. Run: {results['run']}. Transistor spot points come from the twotone and
+compression benches at the same corner on the extracted blocks with the macro's wire loads (signoff sim,
+mismatch off), in the same run. The model's
 runs take 5 ps steps at reltol 1e-6, where the benches' 10 ps at 1e-4 leave a numerical floor near -95 dBV.
 
 Two-tone sweep
@@ -159,8 +160,8 @@ Spot points against the transistors
 {rst_table(["Bench", "Input (dBm)", "Figure", "Model", "Transistors", "Model less transistors (dB)"],
         [[spot['bench'], f"{spot['input_dbm']:.1f}", spot['figure'], f"{spot['model']:.2f}", f"{spot['transistors']:.2f}", f"{spot['difference_db']:+.2f}"] for spot in results['spots']])}
 
-The model is fitted with the pair fully on, so the quad's own distortion while it switches is not in its
-cubic term; where the IM3 points differ, that is the part it leaves out.
+The model's cubic is fitted from a two-tone with the LO running, so it carries the quad's distortion while
+it switches; where the IM3 points differ, that is what one cubic ahead of the switch can't hold.
 """
     path.write_text(text)
 
