@@ -5,15 +5,16 @@ Model sweeps
 ============
 
 The long sweeps run on the Verilog-A model (model/lbm_mixer.va) fitted by the model bench on the extracted
-core at slow_cold. Run: make model MODEL_CORNER=slow_cold at commit dda1b4f. Transistor spot points come from the twotone and compression
-benches at the same corner on the extracted core (signoff sim, mismatch off), in the same run. The model's
+blocks at slow_cold. Run: make model MODEL_CORNER=slow_cold at commit 7a35435. Transistor spot points come from the twotone and
+compression benches at the same corner on the extracted blocks with the macro's wire loads (signoff sim,
+mismatch off), in the same run. The model's
 runs take 5 ps steps at reltol 1e-6, where the benches' 10 ps at 1e-4 leave a numerical floor near -95 dBV.
 
 Two-tone sweep
 --------------
 
 Tones at 900 and 905 MHz, each at the available power given, the 200 ns window of the twotone bench. The
-intercept from the levels at or below -20 dBm per tone is +4.39 dBm.
+intercept from the levels at or below -20 dBm per tone is +2.30 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -23,95 +24,95 @@ intercept from the levels at or below -20 dBm per tone is +4.39 dBm.
      - IM3 (dBV)
      - IIP3 (dBm)
    * - -40.0
-     - -42.12
-     - -130.12
-     - +4.00
+     - -42.15
+     - -126.30
+     - +2.07
    * - -38.0
-     - -40.12
-     - -125.11
-     - +4.49
+     - -40.15
+     - -120.89
+     - +2.37
    * - -36.0
-     - -38.12
-     - -119.03
-     - +4.45
+     - -38.15
+     - -114.81
+     - +2.33
    * - -34.0
-     - -36.12
-     - -113.19
-     - +4.53
+     - -36.15
+     - -108.94
+     - +2.39
    * - -32.0
-     - -34.13
-     - -107.01
-     - +4.44
+     - -34.16
+     - -102.88
+     - +2.36
    * - -30.0
-     - -32.13
-     - -101.04
-     - +4.45
+     - -32.16
+     - -96.80
+     - +2.32
    * - -28.0
-     - -30.14
-     - -94.86
-     - +4.36
+     - -30.17
+     - -90.77
+     - +2.30
    * - -26.0
-     - -28.14
-     - -88.81
-     - +4.33
+     - -28.19
+     - -84.69
+     - +2.25
    * - -24.0
-     - -26.16
-     - -82.95
-     - +4.40
+     - -26.21
+     - -78.78
+     - +2.29
    * - -22.0
-     - -24.18
-     - -77.06
-     - +4.44
+     - -24.24
+     - -72.83
+     - +2.29
    * - -20.0
-     - -22.21
-     - -71.04
-     - +4.41
+     - -22.30
+     - -66.84
+     - +2.27
    * - -18.0
-     - -20.27
-     - -65.10
-     - +4.41
+     - -20.39
+     - -60.86
+     - +2.24
    * - -16.0
-     - -18.36
-     - -59.13
-     - +4.39
+     - -18.54
+     - -54.88
+     - +2.17
    * - -14.0
-     - -16.50
-     - -53.13
-     - +4.32
+     - -16.77
+     - -48.89
+     - +2.06
    * - -12.0
-     - -14.72
-     - -47.15
-     - +4.21
+     - -15.16
+     - -42.89
+     - +1.87
    * - -10.0
-     - -13.10
-     - -41.13
-     - +4.02
+     - -13.80
+     - -36.89
+     - +1.54
    * - -8.0
-     - -11.72
-     - -35.13
-     - +3.71
+     - -12.87
+     - -31.33
+     - +1.23
    * - -6.0
-     - -10.76
-     - -29.49
-     - +3.37
+     - -12.29
+     - -27.61
+     - +1.66
    * - -4.0
-     - -10.16
-     - -25.65
-     - +3.75
+     - -11.90
+     - -25.22
+     - +2.66
    * - -2.0
-     - -9.76
-     - -23.18
-     - +4.71
+     - -11.65
+     - -23.77
+     - +4.06
    * - 0.0
-     - -9.50
-     - -21.69
-     - +6.09
+     - -11.48
+     - -22.74
+     - +5.63
 
 Compression
 -----------
 
 Gain from the source's EMF to the 20 MHz line, one IF period a step. The 1 dB point is
--5.39 dBm.
+-7.51 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -119,51 +120,51 @@ Gain from the source's EMF to the 20 MHz line, one IF period a step. The 1 dB po
    * - Input (dBm)
      - Gain (dB)
    * - -40.0
-     - -1.15
+     - -1.17
    * - -38.0
-     - -1.19
-   * - -36.0
-     - -1.19
-   * - -34.0
-     - -1.19
-   * - -32.0
-     - -1.19
-   * - -30.0
-     - -1.19
-   * - -28.0
-     - -1.19
-   * - -26.0
-     - -1.19
-   * - -24.0
-     - -1.20
-   * - -22.0
      - -1.21
-   * - -20.0
+   * - -36.0
+     - -1.21
+   * - -34.0
+     - -1.21
+   * - -32.0
      - -1.22
-   * - -18.0
+   * - -30.0
+     - -1.22
+   * - -28.0
+     - -1.22
+   * - -26.0
+     - -1.22
+   * - -24.0
+     - -1.23
+   * - -22.0
      - -1.24
-   * - -16.0
+   * - -20.0
      - -1.26
+   * - -18.0
+     - -1.29
+   * - -16.0
+     - -1.34
    * - -14.0
-     - -1.31
+     - -1.42
    * - -12.0
-     - -1.38
+     - -1.54
    * - -10.0
-     - -1.50
+     - -1.73
    * - -8.0
-     - -1.69
+     - -2.04
    * - -6.0
-     - -1.99
+     - -2.57
    * - -4.0
-     - -2.50
+     - -3.47
    * - -2.0
-     - -3.37
+     - -4.93
    * - 0.0
-     - -4.80
+     - -6.66
    * - 2.0
-     - -6.51
+     - -8.50
    * - 4.0
-     - -8.34
+     - -10.40
 
 Spot points against the transistors
 -----------------------------------
@@ -180,39 +181,39 @@ Spot points against the transistors
    * - twotone
      - -20.0
      - fundamental_dbv
-     - -22.21
-     - -22.35
-     - +0.14
+     - -22.30
+     - -22.38
+     - +0.08
    * - twotone
      - -20.0
      - im3_dbv
-     - -71.04
-     - -66.83
-     - -4.22
+     - -66.84
+     - -67.00
+     - +0.16
    * - twotone
      - -23.0
      - fundamental_dbv
-     - -25.17
-     - -25.28
-     - +0.11
+     - -25.22
+     - -25.31
+     - +0.09
    * - twotone
      - -23.0
      - im3_dbv
-     - -80.00
-     - -76.04
-     - -3.96
+     - -75.80
+     - -76.23
+     - +0.42
    * - compression
      - -20.0
      - gain_db
-     - -1.22
-     - -1.30
-     - +0.09
+     - -1.26
+     - -1.33
+     - +0.06
    * - compression
      - -4.0
      - gain_db
-     - -2.50
+     - -3.47
      - -4.07
-     - +1.57
+     - +0.60
 
-The model is fitted with the pair fully on, so the quad's own distortion while it switches is not in its
-cubic term; where the IM3 points differ, that is the part it leaves out.
+The model's cubic is fitted from a two-tone with the LO running, so it carries the quad's distortion while
+it switches; where the IM3 points differ, that is what one cubic ahead of the switch can't hold.
