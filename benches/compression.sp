@@ -4,8 +4,9 @@ lobandmixer compression, RF stepped every 50 ns
 .include enabled.spice
 
 * RF, LO and IF all repeat in 50 ns, so each step is read over exactly one IF period.
-* Steps of 2 dB from -26 to -2 dBm after 300 ns at the first level; every step starts at a zero of the RF.
-.param settle=300n
+* Steps of 2 dB from -26 to -2 dBm after 200 ns at the first level, ten time constants of the RF coupling;
+* every step starts at a zero of the RF.
+.param settle=200n
 .param step=50n
 vamplitude amplitude 0 pwl(0 {emf(-26)}
 + {settle+1*step} {emf(-26)} {settle+1*step+1p} {emf(-24)} {settle+2*step} {emf(-24)} {settle+2*step+1p} {emf(-22)}

@@ -8,7 +8,8 @@ lobandmixer conversion at one tone
 vrfp sourcep 0 sin(0 {vrf/2} 900e6)
 vrfn sourcen 0 sin(0 {-vrf/2} 900e6)
 
-.tran 10p 500n 0 10p
+* The IF is read from 200 ns, ten time constants of the RF coupling (10 kohm and 2 pF).
+.tran 10p 400n 0 10p
 
 .control
 set num_threads=1

@@ -184,6 +184,8 @@ and says where that run is still to come.
        minutes on two cores.
      - breaks CI
      - Power-down current from one 100 ns run a corner and wake-up from one 1.3 us run a corner; each drawn
-       block's own row from a bench of a few seconds; the whole run timed pinned to two cores.
+       block's own row from a bench of a few seconds; the first window of the conversion, compression and
+       two-tone benches 200 ns in, ten time constants of the RF coupling; the 16 IIP2 samples run one level
+       and the quiet window (700 ns against the corners' 1 us); the whole run timed pinned to two cores.
      - the README's CPU table and the pinned run it records.
 

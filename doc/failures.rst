@@ -119,6 +119,17 @@ Benches
 - **Two-tone CPU time.** Three transients of 500 ns took 9.7 minutes of one core for each two-tone run, so
   the 16 mismatch samples alone came to over two CPU hours. One run of 1.1 us now steps the level at 500 ns
   and turns the RF off at 800 ns, at instants where both tones pass zero, and reads three windows.
+- **Two-tone CPU time again, with every block extracted.** In the ``.ci/run`` of commit 391501e pinned to
+  two cores, one two-tone run took 440 to 494 s, one conversion 221 to 238 s and one compression 354 to
+  434 s, where the CPU table of the run with only the core extracted gave 291, 125 and 256 s; the whole run
+  was on course for about 150 minutes, and we stopped it in the twotone samples. Windows read from 200 ns in those runs agreed with the
+  ones from 300 ns within 0.001 dB in the conversion and compression, and within 0.01 dB on the two-tone's
+  tone and IM3 lines at tt and slow_cold; its 5 MHz line, 45 dB above the numerical floor at slow_cold,
+  moved 0.24 dB. The first window now starts at 200 ns in all three benches, ten
+  time constants of the RF coupling (10 kohm and 2 pF); the two-tone steps at 400 and 700 ns and reads each
+  window 100 ns after its step (1 us in all); and a mismatch sample, which feeds only the IIP2 row, runs
+  benches/twotone_sample.sp, the high level and the quiet window in 700 ns (lobandmixer.tones picks the deck
+  from the kit's mismatch section in the run's header).
 
 - **State names in ngspice loops.** ``if $position eq on`` compares vectors, not strings, so the cmfb bench
   ran every state as the pair on. The loop now runs over the numbers 1, 0 and -1.

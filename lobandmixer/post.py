@@ -10,7 +10,7 @@ from .waves import BenchError
 LO = 880e6
 RF = 900e6
 IF = 20e6
-START = 300e-9
+START = 200e-9
 
 
 def _folder():
@@ -41,7 +41,9 @@ def conversion(folder):
     }
 
 
-TWOTONE_WINDOWS = {"high": 300e-9, "low": 600e-9, "quiet": 900e-9}
+TWOTONE_WINDOWS = {"high": 200e-9, "low": 500e-9, "quiet": 800e-9}
+# benches/twotone_sample.sp: the mismatch samples feed only the IIP2 row.
+SAMPLE_WINDOWS = {"high": 200e-9, "quiet": 500e-9}
 FLOOR_MARGIN_DB = 20.0
 PRODUCTS = (5e6, 15e6, 20e6, 25e6, 30e6)
 
@@ -51,35 +53,44 @@ def _twotone_lines(time, output, start, reference=None):
     return {frequency: float(spectrum.db(spectrum.line(amplitudes, frequency))) for frequency in PRODUCTS}
 
 
-def twotone(folder):
-    """IIP3 from the 15 and 30 MHz products, IIP2 from the 5 MHz product, at two levels, against the window
-    with no RF, which is also taken off the other two before the transform."""
+def twotone(folder, windows=TWOTONE_WINDOWS):
+    """IIP3 from the 15 and 30 MHz products, IIP2 from the 5 MHz product, against the window with no RF, which
+    is also taken off the others before the transform. With a low window, each line's slope between the two
+    levels is checked and the IM2 slope decides whether the 5 MHz line is a product; without one, the floor
+    alone decides."""
     traces = waves.read(folder / "twotone.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "v(amplitude)"])
     time = traces["time"]
-    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], TWOTONE_WINDOWS["high"], spectrum.WINDOW), LO)
+    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], windows["high"], spectrum.WINDOW), LO)
     output = _differential(traces, "v(ifp)", "v(ifn)")
+    quiet = _twotone_lines(time, output, windows["quiet"])
     runs, levels = {}, {}
-    for name in ("high", "low"):
-        start = TWOTONE_WINDOWS[name]
-        reference = (time - (TWOTONE_WINDOWS["quiet"] - start), output)
+    for name in windows.keys() - {"quiet"}:
+        start = windows[name]
+        reference = (time - (windows["quiet"] - start), output)
         runs[name] = _twotone_lines(time, output, start, reference)
         source = waves.uniform(time, traces["v(amplitude)"], start, spectrum.WINDOW, spectrum.POINTS)
         if np.ptp(source) > 1e-9 * np.max(source):
             raise BenchError(f"the RF level moves inside the {name} window")
         levels[name] = waves.dbm(float(source[0]))
-    runs["quiet"] = _twotone_lines(time, output, TWOTONE_WINDOWS["quiet"])
-    high, low, quiet = runs["high"], runs["low"], runs["quiet"]
-    inputs = [levels["low"], levels["high"]]
-    for wanted, frequencies in ((1, (20e6, 25e6)), (3, (15e6, 30e6))):
-        for frequency in frequencies:
-            measured = intercept.slope(inputs, [low[frequency], high[frequency]])
-            intercept.check_slope(f"the {frequency / 1e6:g} MHz line", measured, wanted, 0.2 if wanted == 1 else 0.5)
-    level = levels["high"]
+    if np.max(np.abs(waves.uniform(time, traces["v(amplitude)"], windows["quiet"], spectrum.WINDOW, spectrum.POINTS))) > 0:
+        raise BenchError("the RF is on in the quiet window")
+    high, level = runs["high"], levels["high"]
+    floor = quiet[5e6] + FLOOR_MARGIN_DB
+    figures = {}
+    if "low" in runs:
+        low = runs["low"]
+        inputs = [levels["low"], levels["high"]]
+        for wanted, frequencies in ((1, (20e6, 25e6)), (3, (15e6, 30e6))):
+            for frequency in frequencies:
+                measured = intercept.slope(inputs, [low[frequency], high[frequency]])
+                intercept.check_slope(f"the {frequency / 1e6:g} MHz line", measured, wanted, 0.2 if wanted == 1 else 0.5)
+        im2_slope = intercept.slope(inputs, [low[5e6], high[5e6]])
+        resolved = min(high[5e6], low[5e6]) >= floor and abs(im2_slope - 2) <= 0.5
+        figures["im2_slope"] = im2_slope
+    else:
+        resolved = high[5e6] >= floor
     iip3 = intercept.worst([intercept.third_order(level, high[20e6], high[15e6]),
                             intercept.third_order(level, high[25e6], high[30e6])])
-    floor = quiet[5e6] + FLOOR_MARGIN_DB
-    im2_slope = intercept.slope(inputs, [low[5e6], high[5e6]])
-    resolved = min(high[5e6], low[5e6]) >= floor and abs(im2_slope - 2) <= 0.5
     if resolved:
         product = high[5e6]
     else:
@@ -92,13 +103,13 @@ def twotone(folder):
         "iip2_dbm": intercept.second_order(level, fundamental, product),
         "iip2_resolved": int(resolved),
         "im2_above_floor_db": float(high[5e6] - quiet[5e6]),
-        "im2_slope": im2_slope,
+        **figures,
         "fundamental_dbv": fundamental,
         "tone_dbm": level,
     }
 
 
-COMPRESSION_SETTLE = 300e-9
+COMPRESSION_SETTLE = 200e-9
 COMPRESSION_STEP = 50e-9
 
 

@@ -15,16 +15,19 @@ def _lo(time, period=1 / 880e6):
     return 0.6 + 0.6 * np.tanh(8 * np.sin(2 * np.pi * time / period))
 
 
-def _amplitude(time, level):
+def _amplitude(time, level, sample=False):
     emf = waves.emf(level)
-    return np.where(time < 500e-9, emf, np.where(time < 800e-9, emf / np.sqrt(2), 0.0))
+    if sample:
+        return np.where(time < 400e-9, emf, 0.0)
+    return np.where(time < 400e-9, emf, np.where(time < 700e-9, emf / np.sqrt(2), 0.0))
 
 
-def _twotone_case(folder, gain, square, cubic, level=-20.0, period=1 / 880e6):
-    time = _time(1100e-9)
-    amplitude = _amplitude(time, level)
+def _twotone_case(folder, gain, square, cubic, level=-20.0, period=1 / 880e6, sample=False, floor=0.0):
+    time = _time(700e-9 if sample else 1000e-9)
+    amplitude = _amplitude(time, level, sample)
     tones = amplitude * (np.cos(2 * np.pi * 20e6 * time) + np.cos(2 * np.pi * 25e6 * time + 0.3))
     output = gain * tones + square * tones ** 2 + cubic * tones ** 3 + 1e-3
+    output = output + floor * np.random.default_rng(1).standard_normal(len(time))
     zero = np.zeros_like(time)
     write(folder / "twotone.raw", {"time": time, "v(rfp)": zero, "v(rfn)": zero, "v(ifp)": output / 2, "v(ifn)": -output / 2,
                                    "v(lo)": _lo(time, period), "v(amplitude)": amplitude})
@@ -45,6 +48,28 @@ def test_twotone_with_no_second_order_gives_a_bound(tmp_path):
     figures = post.twotone(tmp_path)
     assert figures["iip2_resolved"] == 0
     assert figures["iip2_dbm"] > 100
+
+
+def test_twotone_of_a_sample_reads_one_level(tmp_path):
+    gain, square, cubic = 2.0, 0.02, -0.5
+    _twotone_case(tmp_path, gain, square, cubic, sample=True)
+    figures = post.twotone(tmp_path, post.SAMPLE_WINDOWS)
+    assert figures["iip2_resolved"] == 1
+    assert figures["iip2_dbm"] == pytest.approx(waves.dbm(gain / square), abs=0.1)
+    assert "im2_slope" not in figures
+
+
+def test_twotone_of_a_sample_with_no_second_order_gives_a_bound(tmp_path):
+    _twotone_case(tmp_path, 2.0, 0.0, -0.5, sample=True, floor=1e-7)
+    figures = post.twotone(tmp_path, post.SAMPLE_WINDOWS)
+    assert figures["iip2_resolved"] == 0
+    assert figures["iip2_dbm"] > 100
+
+
+def test_twotone_of_a_sample_read_with_the_full_windows_fails(tmp_path):
+    _twotone_case(tmp_path, 2.0, 0.02, -0.5, sample=True)
+    with pytest.raises(BenchError):
+        post.twotone(tmp_path)
 
 
 def test_twotone_with_a_typed_lo_period_fails(tmp_path):
@@ -68,8 +93,8 @@ def test_conversion_gain_purity_and_power(tmp_path):
 
 
 def test_compression_point_of_a_known_cubic(tmp_path):
-    time = _time(300e-9 + 13 * 50e-9)
-    levels = -26 + 2 * np.clip(np.floor((time - 300e-9) / 50e-9), 0, 12)
+    time = _time(200e-9 + 13 * 50e-9)
+    levels = -26 + 2 * np.clip(np.floor((time - 200e-9) / 50e-9), 0, 12)
     amplitude = np.array([waves.emf(level) for level in levels])
     carrier = amplitude * np.cos(2 * np.pi * 20e6 * time)
     gain, cubic = 1.0, -1.0

@@ -1,0 +1,40 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import post, waves
+from .model import deck
+from .waves import BenchError
+
+
+def is_sample(header):
+    """Whether a corner's header draws mismatch: it selects the kit's *_mismatch section of the MOS models."""
+    sections = re.findall(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)\s*$", header)
+    if len(sections) != 1:
+        raise BenchError(f"the header selects {len(sections)} sections of cornerMOSlv.lib, where one was expected")
+    return sections[0].endswith("_mismatch")
+
+
+def run():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set") from None
+    # Run only the high level and the quiet window for a mismatch sample, which feeds the IIP2 row alone.
+    sample = is_sample(Path(header).read_text())
+    bench = "benches/twotone_sample.sp" if sample else "benches/twotone.sp"
+    waves.simulate(folder, "twotone", deck(bench, header, netlist))
+    return post.twotone(folder, post.SAMPLE_WINDOWS if sample else post.TWOTONE_WINDOWS)
+
+
+def main(argv):
+    if argv:
+        print("usage: python3 -m lobandmixer.tones", file=sys.stderr)
+        return 2
+    return post.report(run)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
