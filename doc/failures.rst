@@ -130,6 +130,9 @@ Benches
   window 100 ns after its step (1 us in all); and a mismatch sample, which feeds only the IIP2 row, runs
   benches/twotone_sample.sp, the high level and the quiet window in 700 ns (lobandmixer.tones picks the deck
   from the kit's mismatch section in the run's header).
+- **Model's compression sweep read across its steps.** The sweep's deck kept its 300 ns settle while the
+  shared reader moved to 200 ns, so every window straddled a step and make model stopped with "compression
+  needs three or more rising input levels". The sweep now settles for 200 ns as well.
 
 - **State names in ngspice loops.** ``if $position eq on`` compares vectors, not strings, so the cmfb bench
   ran every state as the pair on. The loop now runs over the numbers 1, 0 and -1.

@@ -4,7 +4,7 @@ lobandmixer model compression, RF stepped every 50 ns from -40 to +4 dBm
 .include ../enabled.spice
 
 * Steps of 2 dB, each from a zero of the RF, as in the compression bench but over a wider range.
-.param settle=300n
+.param settle=200n
 .param step=50n
 .param first=-40
 .param steps=23
