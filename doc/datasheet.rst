@@ -7,14 +7,14 @@ lobandmixer datasheet
 lobandmixer is a double-balanced downconversion mixer for the 900 MHz receive path of a sub-GHz radio on IHP
 SG13G2 at 1.2 V. It is a current folded mirror mixer: the transconductor and the switching quad sit in
 separate branches joined by PMOS current mirrors with a ratio of 3, so no branch stacks more than two
-transistors. The transconductor, mirrors and quad are drawn and extracted (lbm_core); the replica bias loop,
-IF load with its common-mode loop, LO buffer and bias are transistor schematics. The IP has no digital logic:
-the LO buffer is transistor-level, so the sign-off's logic items (a self-checking bench, a reset test in
-Icarus, the OpenROAD flow and a logic fault) do not apply.
+transistors. Every block is drawn, and the macro lbm_mixer places the five cells with its own rails, straps
+and pins. The IP has no digital logic: the LO buffer is transistor-level, so the sign-off's logic items (a
+self-checking bench, a reset test in Icarus, the OpenROAD flow and a logic fault) do not apply. With en low the
+macro draws only leakage.
 
-Figures come from the `signoff run` of both configurations at commit dda1b4f
-(lobandmixer: PASS, 2026-12-24 15:06 UTC; lbm_core: PASS,
-2026-12-24 14:43 UTC), from `make model` (make model MODEL_CORNER=slow_cold at commit dda1b4f) and from `make power` at tt.
+Figures come from the `signoff run` of every configuration whose committed inputs, as its report lists them, are those of commit 94eb686
+(lobandmixer: PASS, 2026-12-25 03:48 UTC; lbm_mixer: PASS, 2026-12-25 01:55 UTC; lbm_core: PASS, 2026-12-25 01:47 UTC; lbm_gmbias: PASS, 2026-12-25 01:47 UTC; lbm_load: PASS, 2026-12-25 01:47 UTC; lbm_lobuf: PASS, 2026-12-25 01:49 UTC; lbm_bias: PASS, 2026-12-25 01:46 UTC), from `make model`
+(make model MODEL_CORNER=slow_cold at commit 04e43d0) and from `make power` at tt.
 
 Ports
 -----
@@ -39,7 +39,10 @@ Ports
      - IF at 20 MHz into 1 kohm per side to a floating midpoint and 1 pF per side
    * - iref
      - input
-     - 50 uA reference current pushed into the pin
+     - 50 uA reference current pushed into the pin while en is high; stopped by the SoC while en is low
+   * - en
+     - input
+     - power-down, CMOS levels, high is on
 
 Operating conditions
 --------------------
@@ -68,9 +71,10 @@ Rows against their limits
 -------------------------
 
 Worst is the value nearest the limit over the corners (and over the 16 mismatch samples for iip2). In
-signoff/lobandmixer.toml the core is its merged extraction and the other blocks their schematics with
-estimated wire loads; signoff/lbm_core.toml judges the core alone. The noise figure is an estimate from .noise
-at frozen LO states, since ngspice has no periodic noise analysis.
+signoff/lobandmixer.toml every block is its merged extraction and the nets between them carry the capacitance
+that Magic extracts from the macro's own wires; signoff/lbm_mixer.toml simulates the whole macro's one merged
+extraction. The noise figure is an estimate from .noise at frozen LO states, since ngspice has no periodic
+noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -87,113 +91,113 @@ at frozen LO states, since ngspice has no periodic noise analysis.
      - whole mixer at typical: the 20 MHz IF line stands above every other IF line from 5 to 400 MHz, RF -30 dBm
      - at least 30 dB
      -  
-     - 74.54 dB (tt)
+     - 74.66 dB (tt)
      -  
-     - extracted core, other blocks schematic
+     - blocks' merged extractions, macro's wires
      - met
    * - function
      - whole mixer at every corner: the 20 MHz IF line stands above every other IF line from 5 to 400 MHz, RF -30 dBm
      - at least 30 dB
      -  
-     - 72.55 dB (slow_cold)
-     - 72.55 to 81.7 dB
-     - extracted core, other blocks schematic
+     - 69.31 dB (slow_cold)
+     - 69.31 to 82.12 dB
+     - blocks' merged extractions, macro's wires
      - met
    * - conv_gain
      - conversion voltage gain, differential IF at 20 MHz over differential RF at the pins, extracted transistors
      - 3 to 12 dB
      - 6.4 dB at tt, at least 4.5 dB at fast_hot
-     - 4.474 dB (slow_cold)
-     - 4.474 to 5.515 dB
-     - extracted core, other blocks schematic
+     - 4.442 dB (slow_cold)
+     - 4.442 to 5.512 dB
+     - blocks' merged extractions, macro's wires
      - met
    * - iip3
      - input IP3, available power from the 100 ohm source, worse of the 15 and 30 MHz products, extracted transistors
      - at least -5 dBm
      - 0 to +3 dBm
-     - 2.242 dBm (slow_cold)
-     - 2.242 to 3.711 dBm
-     - extracted core, other blocks schematic
+     - 2.307 dBm (slow_cold)
+     - 2.307 to 3.645 dBm
+     - blocks' merged extractions, macro's wires
      - met
    * - icp1db
      - input 1 dB compression, available power from the 100 ohm source, extracted transistors
      - at least -16 dBm
      - about -13 dBm
-     - -7.762 dBm (slow_cold)
-     - -7.762 to -6.038 dBm
-     - extracted core, other blocks schematic
+     - -7.714 dBm (slow_cold)
+     - -7.714 to -6.041 dBm
+     - blocks' merged extractions, macro's wires
      - met
    * - iip2
      - input IP2 from the 5 MHz product, worst of 16 mismatch samples at typical
      - at least 25 dBm
      - above +40 dBm
-     - 55.5 dBm (tt sample 8)
-     - 55.5 to 70.04 dBm
-     - extracted core, other blocks schematic
+     - 53.63 dBm (tt sample 8)
+     - 53.63 to 70.06 dBm
+     - blocks' merged extractions, macro's wires
      - met
    * - cmfb_pm
      - phase margin of the common-mode feedback loop
      - at least 55 deg
      - above 60 deg
-     - 77.42 deg (tt)
-     - 77.42 to 77.9 deg
-     - extracted core, other blocks schematic
+     - 76.99 deg (fast_hot)
+     - 76.99 to 77.62 deg
+     - blocks' merged extractions, macro's wires
      - met
    * - cmfb_cm
      - IF common mode, magnitude of its distance from the common-mode target, LO running
      - at most 50 mV
      -  
-     - 3.373 mV (tt)
-     - 2.377 to 3.373 mV
-     - extracted core, other blocks schematic
+     - 3.252 mV (tt)
+     - 2.267 to 3.252 mV
+     - blocks' merged extractions, macro's wires
      - met
    * - power
      - supply power with the LO running, reference current included
      - at most 8 mW
      - about 4.3 mW
-     - 4.593 mW (tt)
+     - 4.626 mW (tt)
      -  
-     - extracted core, other blocks schematic
+     - blocks' merged extractions, macro's wires
      - met
    * - model_gain
      - magnitude of the Verilog-A model's conversion gain less the extracted transistors', same corner
      - at most 0.5 dB
      - 0.2 dB
-     - 0.08465 dB (slow_cold)
-     - 0.03604 to 0.08465 dB
-     - model against extracted core
+     - 0.08858 dB (slow_cold)
+     - 0.03665 to 0.08858 dB
+     - model against extracted blocks
      - met
    * - nf_ssb
      - SSB noise figure, an estimate from .noise at frozen LO phases
      - at most 15 dB
      - 19 to 21 dB
-     - 24.54 dB (slow_cold)
-     - 24.08 to 24.54 dB
-     - extracted core, other blocks schematic
+     - 24.55 dB (slow_cold)
+     - 24.09 to 24.55 dB
+     - blocks' merged extractions, macro's wires
      - missed, stretch
    * - iip3_stretch
      - input IP3, stretch
      - at least 0 dBm
      -  
-     - 2.242 dBm (slow_cold)
-     - 2.242 to 3.711 dBm
-     - extracted core, other blocks schematic
+     - 2.307 dBm (slow_cold)
+     - 2.307 to 3.645 dBm
+     - blocks' merged extractions, macro's wires
      - met, stretch
    * - gm_loop_pm
      - phase margin of lbm_gmbias's replica bias loop, Tian's probe with the core as its gate-bias load
      - at least 60 deg
      -  
-     - 101.3 deg (fast_hot)
-     - 101.3 to 110.4 deg
-     - extracted core, other blocks schematic
+     - 101.1 deg (fast_hot)
+     - 101.1 to 110.3 deg
+     - blocks' merged extractions, macro's wires
      - met
    * - gm_startup
      - lbm_gmbias's output after a 1 us supply and iref ramp from zero, against its operating point
      - at most 1 mV
      -  
-     - 1.237e-08 mV (slow_cold)
-     - 3.856e-09 to 1.237e-08 mV
-     - extracted core, other blocks schematic
+     - 2.065e-08 mV (tt)
+     - 4.371e-09 to 2.065e-08 mV
+     - blocks' merged extractions, macro's wires
      - met
    * - gm_diode
      - mirror diode current set by lbm_gmbias's replica loop, trim held at 120 uA by the bench
@@ -201,47 +205,71 @@ at frozen LO states, since ngspice has no periodic noise analysis.
      -  
      - 213.1 uA (fast_hot)
      - 198.3 to 213.1 uA
-     - extracted core, other blocks schematic
+     - blocks' merged extractions, macro's wires
      - met
    * - lobuf_loop_pm
      - phase margin of lbm_lobuf's vbq replica loop, Tian's probe at the follower's gate
      - at least 60 deg
      -  
-     - 86.3 deg (tt)
-     - 86.3 to 88.45 deg
-     - extracted core, other blocks schematic
+     - 85.98 deg (tt)
+     - 85.98 to 88.11 deg
+     - blocks' merged extractions, macro's wires
      - met
    * - lobuf_startup
      - vbq after a 1 us supply and iref ramp from zero, against its operating point
      - at most 1 mV
      -  
-     - 5.574e-08 mV (tt)
-     - 1.132e-08 to 5.574e-08 mV
-     - extracted core, other blocks schematic
+     - 6.814e-08 mV (fast_hot)
+     - 1.416e-08 to 6.814e-08 mV
+     - blocks' merged extractions, macro's wires
+     - met
+   * - pd_current
+     - magnitude of the mean supply current with en low, LO running and RF at -30 dBm, over whole LO periods of a transient
+     - at most 10 uA
+     -  
+     - 1.689 uA (fast_hot)
+     - 0.08746 to 1.689 uA
+     - blocks' merged extractions, macro's wires
+     - met
+   * - wake_us
+     - from en rising until the 20 MHz IF line stays within 1 dB of its settled value, LO running, RF at -30 dBm
+     - at most 1 us
+     -  
+     - 0.56 us (slow_cold)
+     - 0.33 to 0.56 us
+     - blocks' merged extractions, macro's wires
      - met
    * - model_conv_gain
      - the Verilog-A model's conversion gain, fitted at the corner, held to the specification's gain limits
      - 3 to 12 dB
      -  
-     - 4.558 dB (slow_cold)
-     - 4.558 to 5.551 dB
+     - 4.53 dB (slow_cold)
+     - 4.53 to 5.549 dB
      - model
      - met
    * - model_iip3
      - the Verilog-A model's IIP3 from the two-tone bench, held to the specification's IIP3 limit
      - at least -5 dBm
      -  
-     - 4.476 dBm (slow_cold)
-     - 4.476 to 6.475 dBm
+     - 2.31 dBm (slow_cold)
+     - 2.31 to 3.608 dBm
      - model
      - met
-   * - core_gain
-     - differential IF current over RF source current at 900 MHz, pair on, LO frozen, bench bias, IF pins loaded as in the mixer
-     - at least -4.8 dB
+   * - model_iip3_error
+     - the model's IIP3 against the transistors', both from two tones with the LO running, magnitude of the difference
+     - at most 1 dB
      -  
-     - -4.543 dB (fast_hot)
-     - -4.543 to -4.088 dB
-     - extracted
+     - 0.03494 dB (fast_hot)
+     - 0.005257 to 0.03494 dB
+     - model against extracted blocks
+     - met
+   * - conv_gain
+     - the specification's conversion gain row on the whole macro's merged extraction
+     - 3 to 12 dB
+     - 6.4 dB at tt, at least 4.5 dB at fast_hot
+     - 4.441 dB (slow_cold)
+     - 4.441 to 5.512 dB
+     - macro's merged extraction
      - met
    * - lu_b
      - N+ areas with any part more than 20 um from a substrate tie
@@ -249,7 +277,7 @@ at frozen LO states, since ngspice has no periodic noise analysis.
      -  
      - 0 (tt)
      - 0 to 0
-     - extracted
+     - macro's merged extraction
      - met
    * - metal1_wide_space
      - Metal1 closer than 0.22 um beside a line wider than 0.3 um over a run above 1 um
@@ -257,7 +285,7 @@ at frozen LO states, since ngspice has no periodic noise analysis.
      -  
      - 0 (tt)
      - 0 to 0
-     - extracted
+     - macro's merged extraction
      - met
    * - metal1_wide10_space
      - Metal1 closer than 0.6 um where width and run pass 10 um
@@ -265,7 +293,7 @@ at frozen LO states, since ngspice has no periodic noise analysis.
      -  
      - 0 (tt)
      - 0 to 0
-     - extracted
+     - macro's merged extraction
      - met
    * - metal2_5_wide_space
      - Metal2 to Metal5 closer than 0.24 um beside a line wider than 0.39 um over a run above 1 um
@@ -273,7 +301,7 @@ at frozen LO states, since ngspice has no periodic noise analysis.
      -  
      - 0 (tt)
      - 0 to 0
-     - extracted
+     - macro's merged extraction
      - met
    * - metal2_5_wide10_space
      - Metal2 to Metal5 closer than 0.6 um where width and run pass 10 um
@@ -281,7 +309,7 @@ at frozen LO states, since ngspice has no periodic noise analysis.
      -  
      - 0 (tt)
      - 0 to 0
-     - extracted
+     - macro's merged extraction
      - met
    * - topmetal2_wide_space
      - TopMetal2 closer than 5 um beside a line wider than 5 um over a run above 50 um
@@ -289,11 +317,12 @@ at frozen LO states, since ngspice has no periodic noise analysis.
      -  
      - 0 (tt)
      - 0 to 0
-     - extracted
+     - macro's merged extraction
      - met
 
 The model's own rows (model_conv_gain, model_iip3) hold the Verilog-A model to the specification's limits,
-since its fit follows any slip in the core. Against the transistors at slow_cold (make model):
+since its fit follows any slip in the core, and model_iip3_error holds its IIP3 within 1 dB of the
+transistors' from two tones with the LO running. Against the transistors at slow_cold (make model):
 
 .. list-table::
    :header-rows: 1
@@ -307,43 +336,42 @@ since its fit follows any slip in the core. Against the transistors at slow_cold
    * - twotone
      - -20.0
      - fundamental_dbv
-     - -22.21
-     - -22.35
-     - +0.14
+     - -22.30
+     - -22.38
+     - +0.08
    * - twotone
      - -20.0
      - im3_dbv
-     - -71.04
-     - -66.83
-     - -4.22
+     - -66.84
+     - -67.00
+     - +0.16
    * - twotone
      - -23.0
      - fundamental_dbv
-     - -25.17
-     - -25.28
-     - +0.11
+     - -25.22
+     - -25.31
+     - +0.09
    * - twotone
      - -23.0
      - im3_dbv
-     - -80.00
-     - -76.04
-     - -3.96
+     - -75.80
+     - -76.23
+     - +0.42
    * - compression
      - -20.0
      - gain_db
-     - -1.22
-     - -1.30
-     - +0.09
+     - -1.26
+     - -1.33
+     - +0.06
    * - compression
      - -4.0
      - gain_db
-     - -2.50
+     - -3.47
      - -4.07
-     - +1.57
+     - +0.60
 
-The model's conversion gain is fitted within 0.1 dB; its cubic comes from a two-tone with the pair fully on,
-so it leaves out the quad's distortion while it switches and reads IIP3 about 2 dB high, and its compression
-is softer than the transistors' above -10 dBm.
+The model's conversion gain is fitted within 0.1 dB, and its cubic comes from a two-tone with the LO running,
+so it carries the quad's distortion while it switches.
 
 Curves
 ------
@@ -359,7 +387,7 @@ Curves
 Power by block
 --------------
 
-Supply power of each block's vdd pin with the LO running and no RF, tt, extracted core (`make power`).
+Supply power of each block's vdd pin with the LO running and no RF, tt, extracted blocks (`make power`).
 lbm_bias only sinks: the currents it sets are drawn through the other blocks' own vdd pins.
 
 .. list-table::
@@ -368,32 +396,50 @@ lbm_bias only sinks: the currents it sets are drawn through the other blocks' ow
    * - Block
      - Power (mW)
    * - lbm_core: transconductor, mirrors and quad
-     - 3.107
+     - 3.113
    * - lbm_gmbias: replica bias loop
      - 0.269
    * - lbm_load: IF load and CMFB
      - 0.250
    * - lbm_lobuf: LO buffer
-     - 0.908
+     - 0.935
    * - lbm_bias
      - 0.000
    * - reference current at the iref pin
      - 0.060
    * - total
-     - 4.593
+     - 4.626
 
 Area
 ----
 
-The drawn core lbm_core is 6156 um2 (57.8 x 106.5 um). The other blocks are not drawn yet.
+The macro lbm_mixer is 38808 um2, its pins on metal at its edges.
 
-.. image:: lbm_core.png
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - lbm_mixer
+     - 38808
+   * - lbm_core
+     - 6156
+   * - lbm_gmbias
+     - 1863
+   * - lbm_load
+     - 2964
+   * - lbm_lobuf
+     - 2458
+   * - lbm_bias
+     - 420
+
+.. image:: lbm_mixer.png
 
 CPU time
 --------
 
 Each bench's runs, timed from the files of its run folders in the signoff run above (one core a run, with
-other runs beside it on the same machine); 132 CPU-minutes in all, faults not included.
+other runs beside it on the same machine); 189 CPU-minutes in all, faults not included.
 
 .. list-table::
    :header-rows: 1
@@ -403,31 +449,67 @@ other runs beside it on the same machine); 132 CPU-minutes in all, faults not in
      - CPU-minutes
    * - lobandmixer: cmfb
      - 3
-     - 8.5
+     - 12.6
    * - lobandmixer: compression
      - 3
-     - 12.8
+     - 16.9
    * - lobandmixer: conversion
      - 3
-     - 6.2
+     - 8.7
    * - lobandmixer: gm_loop
      - 3
-     - 0.4
+     - 0.3
    * - lobandmixer: lobuf_loop
      - 3
      - 0.6
    * - lobandmixer: model
      - 3
-     - 11.5
+     - 20.2
    * - lobandmixer: noise
      - 3
      - 0.1
+   * - lobandmixer: powerdown
+     - 3
+     - 1.2
    * - lobandmixer: twotone
      - 19
-     - 92.0
+     - 94.9
+   * - lobandmixer: wake
+     - 3
+     - 21.0
+   * - lbm_mixer: conversion
+     - 3
+     - 8.8
+   * - lbm_mixer: layout_rules
+     - 3
+     - 0.1
    * - lbm_core: core_gain
      - 3
-     - 0.0
+     - 0.2
    * - lbm_core: layout_rules
+     - 3
+     - 0.1
+   * - lbm_gmbias: layout_rules
+     - 3
+     - 0.1
+   * - lbm_gmbias: replica_loop
+     - 3
+     - 0.2
+   * - lbm_load: cmfb_amplifier
+     - 3
+     - 0.2
+   * - lbm_load: layout_rules
+     - 3
+     - 0.0
+   * - lbm_lobuf: layout_rules
+     - 3
+     - 0.1
+   * - lbm_lobuf: lobuf_edges
+     - 3
+     - 2.7
+   * - lbm_bias: bias_ratios
+     - 3
+     - 0.2
+   * - lbm_bias: layout_rules
      - 3
      - 0.0

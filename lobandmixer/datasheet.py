@@ -1,5 +1,6 @@
 import csv
 import datetime
+import hashlib
 import json
 import subprocess
 import sys
@@ -257,6 +258,20 @@ def _commit():
     return done.stdout.strip() or "unknown"
 
 
+def _differing(reports):
+    """Committed inputs of the runs whose files here differ from those the runs read (the reports' SHA-256
+    sums). Built files are left out: they carry the paths and dates of the tree that built them."""
+    listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    tracked = {(ROOT / name).resolve() for name in listed}
+    found = set()
+    for report, _ in reports.values():
+        for name, digest in report.get("inputs", {}).items():
+            path = (ROOT / name).resolve()
+            if path in tracked and hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+                found.add(str(path.relative_to(ROOT)))
+    return sorted(found)
+
+
 def write():
     pending = _pending()
     rows = row_table(pending)
@@ -273,6 +288,9 @@ def write():
     run_dates = {name: datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
                  for name, (report, path) in reports.items()}
     verdicts = {name: report["verdict"] for name, (report, _) in reports.items()}
+    differing = _differing(reports)
+    source = (f"whose committed inputs, as its report lists them, are those of commit {_commit()}" if not differing else
+              f"whose inputs differ from commit {_commit()} in {', '.join(differing)}")
     times = [(f"{configuration}: {bench}", runs, seconds / 60) for configuration in CONFIGURATIONS + CELLS
              for bench, (runs, seconds) in sorted(_bench_times(configuration).items())]
     total = sum(item[2] for item in times)
@@ -294,7 +312,7 @@ and pins. The IP has no digital logic: the LO buffer is transistor-level, so the
 self-checking bench, a reset test in Icarus, the OpenROAD flow and a logic fault) do not apply. With en low the
 macro draws only leakage.
 
-Figures come from the `signoff run` of every configuration at commit {_commit()}
+Figures come from the `signoff run` of every configuration {source}
 ({"; ".join(f"{name}: {verdicts[name]}, {run_dates[name]}" for name in verdicts)}), from `make model`
 ({sweeps['run']}) and from `make power` at tt.
 

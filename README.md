@@ -4,7 +4,7 @@ lobandmixer is a double-balanced 900 MHz downconversion mixer for the receive ch
 IHP SG13G2. It runs from one 1.08 to 1.32 V supply over -40 to 85 C and converts RF at 900 MHz to an IF of
 20 MHz with an LO of 880 MHz. A Gilbert cell does not fit under 1.2 V, so the mixer is a current folded mirror
 mixer: the transconductor and the switching quad sit in separate branches joined by PMOS current mirrors, and
-no branch stacks more than two transistors.
+no branch stacks more than two transistors. With en low the macro draws only leakage.
 
 ```
  vdd ──┬────────────┬───────────────┬─────────────────────────────────────
@@ -19,60 +19,83 @@ no branch stacks more than two transistors.
   │           │        lbm_gm                                 lbm_quad
  vss         vss   (M1's gate bias from lbm_gmbias's replica loop)
 
- lo ── lbm_lobuf (inverter chain, coupling caps, vbq) ── gp, gn ── quad gates
- iref ── lbm_bias ── 50 uA to every block
+ lo ── lbm_lobuf (NAND first stages with en, inverter chain, coupling caps, vbq) ── gp, gn ── quad gates
+ iref ── lbm_bias ── 50 uA to every block; en low shunts iref and turns every block off
 ```
 
-The transconductor, the mirrors and the quad are drawn as one cell, lbm_core (see Drawn core).
+Every block is drawn. lbm_core holds the transconductor, the mirrors and the quad (lbm_gm, lbm_mirror and
+lbm_quad); lbm_gmbias, lbm_load, lbm_lobuf and lbm_bias are cells of their own, and the macro lbm_mixer
+places the five with its rails, straps and pins (see Drawn macro).
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration, as `.ci/run` runs them on a clean
-clone of this commit, at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
-fast_hot (ff, 1.32 V, 85 C, bcs passives). In signoff/lobandmixer.toml the drawn core lbm_core is simulated
-from its merged extraction (see Drawn core), and lbm_gmbias, lbm_load, lbm_lobuf and lbm_bias from their
-schematics with estimated wire loads; signoff labels such a run "schematic" because those four blocks have
-no layout. The rows marked own are the project's, not the specification's. Both configurations end in
-SIGNOFF PASS; the stretch row nf_ssb is printed as missed, which gates nothing, and stands in
-`signoff/pending`. The datasheet (doc/datasheet.rst) holds the same figures with the model's curves.
+Every figure below comes from one `signoff run` of each configuration, as `.ci/run` ran them on a clean
+clone of commit ab98131 (the commits after it change only the model's sweep deck, which CI does not run,
+and documents), at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss,
+1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). In signoff/lobandmixer.toml every
+block is simulated from its merged extraction, and the nets between the blocks carry the capacitance that
+Magic extracts from the macro's own wires (see Drawn macro). The rows marked own are the project's, not the
+specification's. Every configuration ends in SIGNOFF PASS; the stretch row nf_ssb is printed as missed, which
+gates nothing, and stands in `signoff/pending` with the quadrature pair, which is not built yet. The
+datasheet (doc/datasheet.rst) holds the same rows with the model's curves.
 
-| row | limit | worst (corner) | range | bench | status |
+| row | limit | worst (where) | range | status |
+|---|---|---|---|---|
+| function_tt | at least 30 dB | 74.66 dB (tt) |  | met |
+| function | at least 30 dB | 69.31 dB (slow_cold) | 69.31 to 82.12 dB | met |
+| conv_gain | 3 to 12 dB | 4.442 dB (slow_cold) | 4.442 to 5.512 dB | met |
+| iip3 | at least -5 dBm | 2.307 dBm (slow_cold) | 2.307 to 3.645 dBm | met |
+| icp1db | at least -16 dBm | -7.714 dBm (slow_cold) | -7.714 to -6.041 dBm | met |
+| iip2 | at least 25 dBm | 53.63 dBm (tt sample 8) | 53.63 to 70.06 dBm | met |
+| cmfb_pm | at least 55 deg | 76.99 deg (fast_hot) | 76.99 to 77.62 deg | met |
+| cmfb_cm | at most 50 mV | 3.252 mV (tt) | 2.267 to 3.252 mV | met |
+| power | at most 8 mW | 4.626 mW (tt) |  | met |
+| model_gain | at most 0.5 dB | 0.08858 dB (slow_cold) | 0.03665 to 0.08858 dB | met |
+| nf_ssb | at most 15 dB | 24.55 dB (slow_cold) | 24.09 to 24.55 dB | missed, stretch |
+| iip3_stretch | at least 0 dBm | 2.307 dBm (slow_cold) | 2.307 to 3.645 dBm | met, stretch |
+| gm_loop_pm (own) | at least 60 deg | 101.1 deg (fast_hot) | 101.1 to 110.3 deg | met |
+| gm_startup (own) | at most 1 mV | 2.065e-08 mV (tt) | 4.371e-09 to 2.065e-08 mV | met |
+| gm_diode (own) | 150 to 260 uA | 213.1 uA (fast_hot) | 198.3 to 213.1 uA | met |
+| lobuf_loop_pm (own) | at least 60 deg | 85.98 deg (tt) | 85.98 to 88.11 deg | met |
+| lobuf_startup (own) | at most 1 mV | 6.814e-08 mV (fast_hot) | 1.416e-08 to 6.814e-08 mV | met |
+| pd_current (own) | at most 10 uA | 1.689 uA (fast_hot) | 0.08746 to 1.689 uA | met |
+| wake_us (own) | at most 1 us | 0.56 us (slow_cold) | 0.33 to 0.56 us | met |
+| model_conv_gain (own) | 3 to 12 dB | 4.53 dB (slow_cold) | 4.53 to 5.549 dB | met |
+| model_iip3 (own) | at least -5 dBm | 2.31 dBm (slow_cold) | 2.31 to 3.608 dBm | met |
+| model_iip3_error (own) | at most 1 dB | 0.03494 dB (fast_hot) | 0.005257 to 0.03494 dB | met |
+
+The loop benches load lbm_gmbias and lbm_lobuf with the extracted core. signoff/lbm_mixer.toml simulates the
+whole macro from its one merged extraction, cells and top wires together: its conv_gain row reads
+4.441 to 5.512 dB over the three corners. Each drawn cell has a configuration of its own, and every one ends in SIGNOFF PASS:
+
+| cell | verdict | DRC | LVS | area (um2) | own rows, three corners |
 |---|---|---|---|---|---|
-| function_tt, IF purity at typical | at least 30 dB | 74.5 dB (tt) | | conversion | met, extracted core |
-| function, IF purity | at least 30 dB | 72.5 dB (slow_cold) | 72.5 to 81.7 dB | conversion | met, extracted core |
-| conv_gain | 3 to 12 dB | 4.47 dB (slow_cold) | 4.47 to 5.51 dB | conversion | met, extracted core |
-| iip3 | at least -5 dBm | +2.24 dBm (slow_cold) | +2.24 to +3.71 dBm | twotone | met, extracted core |
-| icp1db | at least -16 dBm | -7.76 dBm (slow_cold) | -7.76 to -6.04 dBm | compression | met, extracted core |
-| iip2, 16 mismatch samples at tt | at least +25 dBm | +55.5 dBm (sample 8) | +55.5 to +70.0 dBm | twotone | met, extracted core |
-| cmfb_pm | at least 55 deg | 77.4 deg (tt) | 77.4 to 77.9 deg | cmfb | met, extracted core |
-| cmfb_cm | at most 50 mV | 3.37 mV (tt) | 2.38 to 3.37 mV | cmfb | met, extracted core |
-| power | at most 8 mW | 4.59 mW (tt) | | conversion | met, extracted core |
-| model_gain | at most 0.5 dB | 0.085 dB (slow_cold) | 0.036 to 0.085 dB | model | met, model against extracted core |
-| nf_ssb, stretch | at most 15 dB | 24.5 dB (slow_cold), an estimate | 24.1 to 24.5 dB | noise | missed; out of reach after three attempts (doc/attempts.rst) |
-| iip3_stretch | at least 0 dBm | +2.24 dBm (slow_cold) | | twotone | met, extracted core |
-| gm_loop_pm, own | at least 60 deg | 101.3 deg (fast_hot) | 101.3 to 110.4 deg | gm_loop | met |
-| gm_startup, own | at most 1 mV | below 1 uV | | gm_loop | met |
-| gm_diode, own | 150 to 260 uA | 198 uA (slow_cold) | 198 to 213 uA | gm_loop | met |
-| lobuf_loop_pm, own | at least 60 deg | 86.3 deg (tt) | 86.3 to 88.5 deg | lobuf_loop | met |
-| lobuf_startup, own | at most 1 mV | below 1 uV | | lobuf_loop | met |
-| model_conv_gain, own | 3 to 12 dB | 4.56 dB (slow_cold) | 4.56 to 5.55 dB | model | met, model |
-| model_iip3, own | at least -5 dBm | +4.48 dBm (slow_cold) | +4.48 to +6.47 dBm | model | met, model |
+| lbm_core | PASS | no violation | 29 devices and 11 ports match | 6156 | core_gain -4.543 to -4.088 dB (at least -4.8 dB) |
+| lbm_gmbias | PASS | no violation | 18 devices and 5 ports match | 1863 | replica_pm 100.9 to 110.1 deg (at least 60 deg) |
+| lbm_load | PASS | no violation | 30 devices and 8 ports match | 2964 | cmfb_unity_mhz 25.67 to 28.02 MHz (15 to 35 MHz) |
+| lbm_lobuf | PASS | no violation | 49 devices and 7 ports match | 2458 | lobuf_skew 0.3175 to 2.08 ps (at most 5 ps); lobuf_duty 0.1455 to 0.2951 % (at most 1 %) |
+| lbm_bias | PASS | no violation | 12 devices and 9 ports match | 420 | sink_ratio_error 2.716e-05 to 0.00844 % (at most 1 %); off_current 0.01535 to 161.7 nA (at most 1000 nA) |
 
-The loop benches load lbm_gmbias and lbm_lobuf with the extracted core. The trim current of the CMFB stays
-between 118 and 162 uA per side of its 0 to 250 uA range with the pair on (cmfb, three corners). On the
-schematic core (the first cut's run) the gain was 4.82 to 5.68 dB, so the drawn core costs 0.2 to 0.35 dB.
-signoff/lbm_core.toml judges the core alone and signs off (SIGNOFF PASS):
+Every configuration also runs `tools/layout_rules.py` on its layout (LU.b and the wide-metal spacings, see
+Layout rules), with no violation in any.
 
-| item or row | limit | result |
-|---|---|---|
-| DRC, kit KLayout deck | no error | 0 errors |
-| LVS, Magic and netgen | match | match |
-| core_gain, own: folded current gain at 900 MHz, pair on | at least -4.80 dB (0.5 dB below the schematic's worst corner, -4.30 dB at fast_hot) | -4.54 dB (fast_hot), -4.09 to -4.54 dB on the extraction |
-| lu_b, own: every part of each N+ area within 20 um of a substrate tie | 0 | 0 |
-| wide-metal spacing, own (Metal1, Metal2 to 5, TopMetal2) | 0 | 0 in every rule |
-| fault substrate_ring_left_out | caught | caught by lu_b |
+## Power-down
 
-The core is 57.8 x 106.5 um (6156 um2). `signoff/pending` lists all that is open.
+en (CMOS levels, high is on) turns the whole macro off between bursts. The SoC stops iref while en is low, and
+every bench steps its iref source with en.
+
+| block | with en low |
+|---|---|
+| lbm_bias | iref, the sinks' common gate, shunted to vss by MSHUNT; every output pulled to vdd, so each block's PMOS bias diode is off; disable high |
+| lbm_gmbias | gate_bias pulled to vss, its amplifier's tail off |
+| lbm_core | nothing of its own: ib_mirror and vtrim at vdd, gate_bias at vss |
+| lbm_load | vtrim and the PMOS bias line to vdd, the CMFB tail off, both level-shift dividers fed through one PMOS switch that opens |
+| lbm_lobuf | both first stages are NAND gates with en, so a running LO toggles neither path; the quad gates go to vdd |
+
+Nothing is cut in the signal path, so the on state keeps every figure. The powerdown bench starts with en low,
+the LO running and RF at -30 dBm, and averages the supply current over whole LO periods (pd_current). The
+wake bench raises en at 20 ns and reads the 20 MHz IF line period by period until it stays within 1 dB of its
+settled value (wake_us). With en low iref's pin sits within 0.21 uV of vss (powerdown bench, three corners).
 
 ## Model
 
@@ -80,75 +103,77 @@ model/lbm_mixer.va is a Verilog-A model with lbm_mixer's pins, compiled by OpenV
 build/model/lbm_mixer.osdi, which the configuration loads. It is a tanh-switched multiplier: the differential
 RF voltage v at the pins goes through v + a2 v^2 + a3 v^3 (held at the cubic's peak beyond it), is multiplied
 by gm and by tanh((lo - lo_threshold)/lo_slope), and drives the IF pins, each with r_out to v_cm and c_out
-to vss; the RF input is r_in with c_in, the supply a constant current. The model bench (lobandmixer.model)
-fits it at each corner from runs of the transistors through the netlist that signoff simulates. The fitted
-values below are those the model bench printed in the signoff run of the Results (extracted core):
+to vss; the RF input is r_in with c_in, the supply a constant current while en is high and zero while it is
+low. The model bench (lobandmixer.model) fits it at each corner from runs of the transistors through the
+netlist that signoff simulates. The fitted values below are those the model bench printed in the signoff run
+of the Results:
 
-| parameter | from | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| gm | frozen LO, pair on, IF pins held at ground, .ac at 900 MHz on the extracted core, CMFB closed | 7.33 mS | 6.92 mS | 7.81 mS |
-| a3 | the same circuit, two tones at 900 and 905 MHz at -20 and -23 dBm, IM3 against the fundamental | -1.63 /V^2 | -2.19 /V^2 | -1.63 /V^2 |
-| a2 | the same, the 5 MHz product read through the 900 MHz transfer | 0.0007 /V | 0.0011 /V | 0.0004 /V |
-| lo_slope | the quad's share of the gain at 13 frozen gate drives, along the gate drive of a running LO (0.99 of a square's fundamental), matched by the tanh with the bench's LO pulse | 192 mV | 185 mV | 210 mV |
-| r_out, c_out | IF impedance with the LO running, from a 20 MHz test current, less the bench's load | 632 ohm, 362 fF | 632 ohm, 414 fF | 622 ohm, 316 fF |
-| r_in, c_in | input admittance at 900 MHz, pair on | 99 ohm, 47 fF | 108 ohm, 47 fF | 91 ohm, 47 fF |
+| parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| r_in | 99.21 | 107.6 | 90.91 |
+| c_in | 4.861e-14 | 4.843e-14 | 4.857e-14 |
+| gm | 0.007346 | 0.006932 | 0.007823 |
+| a2 | 0 | 0 | 0 |
+| a3 | -3.223 | -3.588 | -3.139 |
+| lo_threshold | 0.6 | 0.54 | 0.66 |
+| lo_slope | 0.1959 | 0.1861 | 0.213 |
+| r_out | 627.1 | 626.8 | 620.4 |
+| c_out | 3.679e-13 | 4.183e-13 | 3.211e-13 |
+| v_cm | 0.4745 | 0.4607 | 0.4759 |
+| i_supply | 0.003265 | 0.002943 | 0.003538 |
 
 The bench then runs the conversion bench on the model and on the transistors and prints the difference
-(model_gain), and the two-tone bench on the model for its own IIP3 row. The model's gain and IIP3 have rows
-of their own at the specification's limits, since a slip in the core moves the fit with it (the fault
-mirror_copy_diode). The model's cubic comes from the pair fully on, so it leaves out the quad's distortion
-while it switches: its IIP3 is 2.2 to 3.0 dB above the transistors', and its compression is softer above
--10 dBm. `make model` runs the long sweeps on the model at slow_cold with the transistors' spot points
-(doc/model.rst), and `make datasheet` writes doc/datasheet.rst and its plots.
+(model_gain), the two-tone bench on the model for its own IIP3 row, and the LO-running two-tone on the model
+against the transistors' (model_iip3_error). The cubic is fitted from that two-tone with the LO running, so it
+carries the quad's distortion while it switches: before, a cubic from the pair held on put the model's IIP3
+2.2 to 3.0 dB above the transistors'. a2 is left at zero, since the running two-tone's 5 MHz line is the
+mismatch-free floor and no second-order figure of the model has a row. The model's gain and IIP3 have rows of
+their own at the specification's limits, since a slip in the core moves the fit with it (the fault
+mirror_copy_diode). `make model` runs the long sweeps on the model at slow_cold with the transistors' spot
+points (doc/model.rst), and `make datasheet` writes doc/datasheet.rst and its plots.
 
-## Bench CPU time
+## Drawn macro
 
-Each figure is the time of the runs on one core each while eight ran at once, taken from the file times of
-each run folder of the `signoff run` that `.ci/run` made on a clean clone, with the core's merged extraction.
-The whole `.ci/run` took 23.2 minutes on 8 cores and about 146 CPU-minutes, faults included, so a 2-core
-machine needs about 75 minutes.
+![lbm_mixer](doc/lbm_mixer.png)
 
-| bench | runs | mean time of one run | CPU-minutes |
-|---|---|---|---|
-| conversion | 3 | 125 s | 6.2 |
-| twotone (1.1 us: two levels and no RF) | 3 + 16 samples | 291 s | 92.0 |
-| compression (13 levels of 50 ns) | 3 | 256 s | 12.8 |
-| cmfb (.ac at three frozen states and a 300 ns step) | 3 | 171 s | 8.5 |
-| model (fit runs, a transistor conversion, the model's conversion and two-tone) | 3 | 230 s | 11.5 |
-| noise | 3 | 2 s | 0.1 |
-| gm_loop, lobuf_loop | 3 each | 7 s, 12 s | 1.0 |
-| faults of lobandmixer (mirror_copy_diode reruns the model bench at three corners) | | 268 s of wall time | about 13 |
-| lbm_core: DRC, LVS, core_gain, layout_rules, its fault | once | 17 s in all | 0.3 |
+`layout/lbm_mixer.tcl` reads the five cells' GDS as they are and places them: lbm_load on the core's IF side,
+lbm_lobuf above it, lbm_gmbias beside the transconductor and lbm_bias below it. The bias lines rise in one
+Metal4 channel on the left, gp and gn run down the two sides on equal TopMetal1 lines clear of rfp, rfn, dp and
+dn, and vss and vdd are Metal5 rings around the macro. The macro is 154 x 252 um (38808 um2). lbm_gmbias beside the core sets its width, so the quarter above
+lbm_gmbias is empty; a floorplan with lbm_gmbias and lbm_bias under the core would save about 40 % of the
+area and is not drawn yet.
 
-Magic's netlist with every finger a device of its own would run about 3.4 times slower. The merged netlist
-runs the conversion in about the time of the schematic.
-
-## Drawn core
-
-lbm_core holds the signal path: the termination, the coupling caps (two 25.8 um units per side), the gate
-resistors, M1/M2 with RS, the mirrors with their bleeds and bleed bias, and the quad. Its xschem schematic
-places lbm_gm, lbm_mirror and lbm_quad, and the transconductor's replica loop is a leaf of its own,
-lbm_gmbias. `layout/lbm_core.tcl` draws it with the kit's Magic device generators:
-
-![lbm_core](doc/lbm_core.png)
-
-The picture is written by `make picture` (tools/layout_png.py) from the GDS, and the three block symbols in
-cells/ by `make symbols` (xschem's own symbol maker).
-
-| part | matching |
+| pin | edge and layer |
 |---|---|
-| M1, M2 | 2-finger units in common centroid (D A B B A A B B A A B B A D), dummies wholly on vss, tie ring |
-| mirrors | 16 half units in one row, every group symmetric about the centre; bleeds as matched pairs beside them, MB0 off the axis |
-| quad | cross-coupled 2 x 2, sources taken out at the gate end and drains at the far end |
-| resistors, caps | mirrored pairs, not interleaved and without dummies; the caps beside the pair on the RF side |
+| rfp, rfn | bottom, TopMetal1 |
+| lo | top, Metal4 |
+| ifp, ifn | right, Metal3 |
+| iref, en | left, Metal3 |
+| vdd | the outer Metal5 ring, at every edge |
+| vss | left, Metal4 under the vdd ring into the inner ring |
 
-Every net pair (rfp/rfn, dp/dn, sp/sn, gp/gn, ifp/ifn) is mirror-symmetric about the centre line. Magic's
-C-only extraction of this layout (`make pex`) finds 62 and 64 fF of wiring on dp and dn and 55 and 54 fF on
-sp and sn. `make pex` merges the parallel
-fingers of Magic's C-only netlist into one instance per device (summed w, ng the finger count, junction
-areas summed, every capacitor kept), and both configurations name that netlist as lbm_core's `extracted`.
-Only the nets between the core and the blocks still in schematic (gp, gn, ifp, ifn, vtrim, gate_bias) keep
-estimated wire loads in `spice/lbm_mixer.spice`.
+`make pex` merges each drawn cell's parallel fingers into one instance per device (summed w, ng the finger
+count, junction areas summed, every capacitor kept), and signoff/lobandmixer.toml names each leaf's merged
+netlist as its extraction. The wire loads of `spice/lbm_mixer.spice` (lbm_wires) are written by make pex too
+(lobandmixer.wires): the macro's flat extraction less each cell's own, so they hold the capacitance of the top
+script's wires and of those wires to the cells. A top net's coupling into a net inside a cell is put to vss,
+since the hand-written top can't reach that net. On gp and gn that comes to 7.8 and 8.3 fF in all (the estimates before the drawing were 20 fF); on ifp and ifn to
+4.7 and 3.7 fF (estimated at 12 fF), since ifp's exit to the right edge crosses ifn's bridge. LVS of the macro compares the flat layout with the hand-written top without lbm_wires (make
+netlist drops the line).
+
+| cell | drawn as |
+|---|---|
+| lbm_core | M1/M2 in common centroid (D A B B A A B B A A B B A D) in a tie ring, the mirrors as 16 half units in one row symmetric about the centre, the quad cross-coupled 2 x 2; every net pair mirror-symmetric about the centre line |
+| lbm_gmbias | one row beside the transconductor, the replica like M1 in orientation and finger width |
+| lbm_load | RL interleaved with dummies, the CMFB pair in common centroid, the MIM on vtrim; ifp and ifn mirror-symmetric |
+| lbm_lobuf | the plus and minus paths mirror-symmetric about x = 0, the keepers between them, the coupling caps at the quad end |
+| lbm_bias | one NMOS row in common centroid with dummies, the power-down switches in a row above |
+
+Magic's C-only extraction of lbm_core finds 62 and 64 fF of wiring on dp and dn and 55 and 54 fF on sp and
+sn. Magic's netlist with every finger a device of its own ran the conversion 3.4 times slower than the merged
+one.
+
+## Layout rules
 
 `tools/layout_rules.py` is our own measurement of two rules that the kit's KLayout deck measures more
 loosely than the specification. It runs with a Python that has the `klayout` module on the flattened top
@@ -163,32 +188,82 @@ and run pass 10 um.
 
 | fault | slip | caught by |
 |---|---|---|
-| gmbias_inputs_swapped | lbm_gmbias's sensing amplifier with its inputs swapped | gm_diode (the loop latches, the diode current falls to 0) |
+| gmbias_inputs_swapped | lbm_gmbias's sensing amplifier with its inputs swapped, in the schematic and the Magic script | gm_diode (the loop latches, the diode current falls to 0) |
 | substrate_ring_left_out | the tie ring around M1/M2 left out of the Magic script | lu_b of signoff/lbm_core.toml (14 N+ areas out of reach) |
 | mirror_copy_diode | one of M4's three copies with its gate on its drain sp, in the schematic and the Magic script | model_conv_gain (the model's gain falls below 3 dB with the transistors') |
+| lobuf_enable_tied | the en inputs of both first-stage NAND gates in lbm_lobuf tied to vdd, in the schematic and the Magic script | pd_current (483 to 658.5 uA with the patch) |
 
 Each is a patch in tests/faults/ that signoff applies to a copy; its first lines say that it is a deliberate
-test bug. With the patch applied, `signoff sim` of the conversion bench on the faulty extraction gave 2.55, 2.66 and 2.77 dB at tt, slow_cold and
-fast_hot, and lbm_core's core_gain -6.21 to -6.85 dB, so conv_gain and core_gain would catch it too.
+test bug. Each circuit fault is patched into the Magic script as well as the schematic, since the blocks are
+simulated from their extractions, and LVS still matches with it.
+
+## Crossings
+
+doc/crossings.rst holds the block benches and the whole drawn mixer where the corners' pairings cross (fast
+and hot at 1.08 V, each process with the other end's passives), run by `make block` and `make crossings`
+outside CI, with the LO's skew and duty at gp and gn at each. Every crossing meets every row that its benches
+print; the LO buffer's schematic alone reads 6.0 ps of skew at slow transistors with bcs passives, where the
+drawn buffer in the mixer reads 0.44 ps.
+
+## Bench CPU time
+
+Each figure is the time of the runs on one core each, taken from the file times of each run folder of the
+`signoff run`s that `.ci/run` made on a clean clone pinned to two cores (`taskset -c 0,1`). The whole
+`.ci/run` took 126.1 minutes there (217 CPU-minutes of user time), faults and builds included: over the 120
+minutes that a 2-core machine allows, and over the 200 CPU-minutes, so it stands in `signoff/pending`. The
+fault mirror_copy_diode, which reruns the model bench at three corners, took 21.5 minutes of it, and the
+wake and model benches take 21 and 20 CPU-minutes; those are the next to shorten. The conversion, compression and two-tone
+benches read from 200 ns, ten time constants of the RF coupling, and each of the 16 IIP2 samples runs one level
+and the quiet window (benches/twotone_sample.sp, 700 ns against the corners' 1 us), since it feeds only the
+iip2 row.
+
+| configuration | bench | runs | mean run | CPU-minutes |
+|---|---|---|---|---|
+| lobandmixer | cmfb | 3 | 251 s | 12.6 |
+| lobandmixer | compression | 3 | 337 s | 16.9 |
+| lobandmixer | conversion | 3 | 175 s | 8.7 |
+| lobandmixer | gm_loop | 3 | 5 s | 0.3 |
+| lobandmixer | lobuf_loop | 3 | 13 s | 0.6 |
+| lobandmixer | model | 3 | 404 s | 20.2 |
+| lobandmixer | noise | 3 | 2 s | 0.1 |
+| lobandmixer | powerdown | 3 | 24 s | 1.2 |
+| lobandmixer | twotone at the corners | 3 | 425 s | 21.2 |
+| lobandmixer | twotone, IIP2 samples at tt | 16 | 276 s | 73.6 |
+| lobandmixer | wake | 3 | 421 s | 21.0 |
+| lbm_mixer | conversion | 3 | 177 s | 8.8 |
+| lbm_mixer | layout_rules | 3 | 2 s | 0.1 |
+| lbm_core | core_gain | 3 | 4 s | 0.2 |
+| lbm_core | layout_rules | 3 | 1 s | 0.1 |
+| lbm_gmbias | layout_rules | 3 | 1 s | 0.1 |
+| lbm_gmbias | replica_loop | 3 | 4 s | 0.2 |
+| lbm_load | cmfb_amplifier | 3 | 4 s | 0.2 |
+| lbm_load | layout_rules | 3 | 1 s | 0.0 |
+| lbm_lobuf | layout_rules | 3 | 1 s | 0.1 |
+| lbm_lobuf | lobuf_edges | 3 | 53 s | 2.7 |
+| lbm_bias | bias_ratios | 3 | 3 s | 0.2 |
+| lbm_bias | layout_rules | 3 | 1 s | 0.0 |
+| all simulation of the signoff runs |  |  |  | 189 |
+| lobandmixer faults, build and reruns (wall time on two cores) | gmbias_inputs_swapped, lobuf_enable_tied, mirror_copy_diode | 3 | 38, 142 and 1290 s side by side | at most 43 (1290 s on two cores) |
 
 ## Logic
 
-The IP has no digital logic: the LO buffer is transistor-level. The sign-off's logic items (a self-checking
-bench, the Icarus reset test, the OpenROAD flow and the logic fault) do not apply.
+The IP has no digital logic: the LO buffer and the power-down gates are transistor-level. The sign-off's logic
+items (a self-checking bench, the Icarus reset test, the OpenROAD flow and the logic fault) do not apply.
 
 ## Set-up
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout's Python module
-(installed by pip), OpenVAF, Python 3.11 with pip, GNU make and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-On a fresh machine two commands do all the set-up:
+(installed by pip), OpenVAF, Python 3.11 with pip, GNU make and the `signoff` command, which is the project's
+sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`. On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make tran` | installs the Python packages, netlists the schematics, draws and extracts the core and runs a conversion at typical |
-| `make check` | the same set-up, then the tests (pytest) and `signoff run` on both configurations |
+| `make tran` | installs the Python packages, netlists the schematics, draws and extracts every cell and the macro, builds the model and runs a conversion at typical |
+| `make check` | the same set-up, then the tests (pytest) and `signoff run` on every configuration |
 
-`.ci/run` installs what is missing and runs `make check`.
+`.ci/run` installs what is missing and runs both, `make tran` first, as a newcomer would. The Makefile sets
+PDK=ihp-sg13g2 for the tools it starts, since the kit's xschemrc reads the set-up of `$PDK`.
 
 ## Ports
 
@@ -198,43 +273,45 @@ On a fresh machine two commands do all the set-up:
 | rfp, rfn | input | RF, 100 ohm differential termination on chip, pins at 0 V DC |
 | lo | input | LO clock, 880 MHz, CMOS levels |
 | ifp, ifn | output | IF, for 2 kohm differential and 1 pF per side to vss |
-| iref | input | 50 uA reference current pushed into the pin |
+| iref | input | 50 uA reference current pushed into the pin while en is high; the SoC stops it while en is low |
+| en | input | power-down, CMOS levels, high is on |
 
 ## Make targets
 
 | target | what it runs |
 |---|---|
-| `make tran CORNER=ss VDD=1.08 TEMP=-40` | conversion at one corner (CORNER takes tt, ss, ff or a corner's name) |
+| `make tran CORNER=ss VDD=1.08 TEMP=-40` | conversion at one corner (CORNER takes tt, ss, ff or a corner's name; a supply or temperature outside the kit's models is refused) |
 | `make twotone CORNER=ff TEMP=85 VIEW=extracted` | IP3 and IP2 from two tones, and compression |
 | `make cmfb` | common-mode loop margin at three frozen LO states, and a step with the LO running |
 | `make noise` | the noise figure estimate |
 | `make mc` | IIP2 over 16 fixed-seed mismatch samples at tt |
 | `make budget` | each block's share of gain, harmonics and noise, LO frozen with the pair on, on the schematics outside signoff |
-| `make layout lvs pex` | the core's GDS, Magic's netlist with the LVS match, and the merged netlist |
-| `make picture` | doc/lbm_core.png from the GDS |
+| `make layout lvs pex` | every cell's GDS and the macro's, Magic's netlists with their LVS matches, the merged netlists and the macro's wire loads |
+| `make picture` | doc/lbm_core.png and doc/lbm_mixer.png from the GDS |
 | `make symbols` | the block symbols that lbm_core.sch places, made by xschem |
 | `make block BENCH=lbm_gm CORNER=ss PASSIVES=bcs` | a block bench from benches/blocks, outside signoff |
+| `make crossings` | the gates bench and the replica loop at the four crossings, outside CI (doc/crossings.rst) |
 | `make model` | the model's fit and the transistors' two-tone and compression at slow_cold (MODEL_CORNER), then the model's long sweeps against them into doc/model.rst |
 | `make power` | each block's supply power with the LO running at tt, outside signoff |
-| `make datasheet` | doc/datasheet.rst and its plots from the last signoff run, make model and make power (it runs them first where their results are missing) |
+| `make datasheet` | doc/datasheet.rst and its plots from the last signoff runs, make model and make power (it runs them first where their results are missing) |
 | `make test` | pytest |
-| `make check` | pytest, then `signoff run` on signoff/lbm_core.toml and signoff/lobandmixer.toml |
+| `make check` | pytest, then `signoff run` on every configuration in signoff/ |
 
-VIEW is `extracted` (the merged extraction of the core) unless set to `schematic`.
+VIEW is `extracted` (the merged extractions) unless set to `schematic`; both take the macro's wire loads.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | the xschem schematics: lbm_core and the blocks it places (lbm_gm, lbm_mirror, lbm_quad, with their symbols), lbm_gmbias, lbm_load, lbm_lobuf, lbm_bias |
-| layout/ | the Magic script that draws lbm_core |
-| spice/ | the hand-written top level lbm_mixer and its estimated wire loads |
+| layout/ | one Magic script for each drawn cell and one for the macro, with the drawing procedures they share |
+| spice/ | the hand-written top level lbm_mixer |
 | model/ | the Verilog-A model of the mixer |
-| benches/ | the ngspice decks that signoff runs; blocks/ holds the block benches used while designing |
-| lobandmixer/ | the spectrum, intercept, stability and noise code run as the benches' post scripts, the finger merge of the extraction, the model's fit and sweeps, and the datasheet's writer |
-| signoff/ | both configurations, the locked limits and the pending list |
+| benches/ | the ngspice decks that signoff runs; blocks/ holds the block benches used while designing, model/ the model's fit decks, crossings.toml the crossings' corners |
+| lobandmixer/ | the spectrum, intercept, stability and noise code run as the benches' post scripts, the finger merge of the extractions and the macro's wire loads, the model's fit and sweeps, and the datasheet's writer |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest for the Python package and the layout rule script; cases/ draws the rule script's test layouts, faults/ holds the planted faults |
-| tools/ | the corner header for block benches, the script that writes lbm_lobuf.sch from its device table, the layout rule script, the EXTBlock step and the layout picture |
+| tools/ | the corner header for block benches, the layout rule script, the EXTBlock step and the layout pictures |
 | doc/ | design review, design failures, attempts at unmet rows, runs at the corners' crossings, the model's sweeps and the datasheet (both written by make, with their plots) |
 
 The raw files of ngspice are read with spicelib, which fails on a truncated file as the benches need. The
