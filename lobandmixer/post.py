@@ -360,7 +360,7 @@ def gates(folder):
     return {**figures, "gate_skew_ps": skew * 1e12, "gate_duty_error_pct": duty}
 
 
-BENCHES = {"conversion": conversion, "gates": gates, "twotone": twotone, "compression": compression, "cmfb": cmfb, "noise": noise,
+BENCHES = {"conversion": conversion, "gates": gates, "compression": compression, "cmfb": cmfb, "noise": noise,
            "budget": budget, "wake": wake}
 
 
