@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -104,12 +103,8 @@ def model_netlist(parameters, corner):
 
 
 def run():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set") from None
+    folder, header, netlist, vdd, corner = post.environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    folder, vdd = Path(folder), float(vdd)
     waves.simulate(folder, "fit", deck("benches/model/fit.sp", header, netlist))
     waves.simulate(folder, "switching", deck("benches/model/switching.sp", header, netlist))
     waves.simulate(folder, "running_tones", deck("benches/model/running_tones.sp", header, netlist))

@@ -13,11 +13,16 @@ IF = 20e6
 START = 200e-9
 
 
+def environment(*names):
+    """The values of the SIGNOFF_* variables that signoff sets for a post script or a command bench."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} {'is' if len(missing) == 1 else 'are'} not set")
+    return [os.environ[name] for name in names]
+
+
 def _folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise BenchError("SIGNOFF_DIR is not set")
-    return Path(folder)
+    return Path(environment("SIGNOFF_DIR")[0])
 
 
 def _differential(traces, positive, negative):

@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -17,11 +16,8 @@ def is_sample(header):
 
 
 def run():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set") from None
+    folder, header, netlist = post.environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    folder = Path(folder)
     # Run only the high level and the quiet window for a mismatch sample, which feeds the IIP2 row alone.
     sample = is_sample(Path(header).read_text())
     bench = "benches/twotone_sample.sp" if sample else "benches/twotone.sp"
