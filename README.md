@@ -31,7 +31,8 @@ places the five with its rails, straps and pins (see Drawn macro).
 
 Every figure below comes from one `signoff run` of each configuration, as `.ci/run` ran them on a clean
 clone of commit ab98131 (the commits after it change the model's sweep deck and the datasheet's writer,
-which CI does not run, drop a post entry that no bench used, and write documents), at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss,
+which CI does not run, drop a post entry that no bench used, share one reader of the SIGNOFF_* variables (checked by
+pytest and a signoff sim of twotone and model at tt, which gave the same figures), and write documents), at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss,
 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). In signoff/lobandmixer.toml every
 block is simulated from its merged extraction, and the nets between the blocks carry the capacitance that
 Magic extracts from the macro's own wires (see Drawn macro). The rows marked own are the project's, not the
