@@ -81,10 +81,11 @@ budget: setup netlist
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(budget_folder)/
 	{ head -1 benches/budget.sp; echo .include header.spice; \
 	  for cell in $(budget_cells); do echo .include $(CURDIR)/build/netlist/$$cell.spice; done; \
-	  tail -n +2 benches/budget.sp | sed -e 's#^\.include \.\./#.include $(CURDIR)/#' -e 's#^\.include frozen#.include $(CURDIR)/benches/frozen#'; \
+	  tail -n +2 benches/budget.sp | sed -e 's#^\.include \.\./#.include $(CURDIR)/#' -e 's#^\.include \([a-z]*\.spice\)$$#.include $(CURDIR)/benches/\1#'; \
 	} > $(budget_folder)/run.sp
 	cd $(budget_folder) && ngspice -b run.sp > run.log 2>&1
-	cd $(budget_folder) && PYTHONPATH=$(CURDIR) SIGNOFF_DIR=$$PWD SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' header.spice) $(PYTHON) -m lobandmixer.post budget
+	cd $(budget_folder) && PYTHONPATH=$(CURDIR) SIGNOFF_DIR=$$PWD SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' header.spice) \
+	  $(PYTHON) -m lobandmixer.post budget > budget.txt; status=$$?; cat budget.txt; exit $$status
 
 # Supply power of each block with the LO running, extracted blocks, outside the configuration like budget.
 power_folder = build/power/$(corner_name)
@@ -118,9 +119,16 @@ block: setup netlist
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every drawn block's own configuration first, then the whole mixer's.
+# The drawn cells' and the macro's signoff runs go one after another on one core, beside the whole mixer's,
+# which takes every core; each writes build/signoff/NAME of its own. Every verdict is read and every log printed
+# whole.
 check: test netlist pex $(OSDI)
-	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@( status=0; for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	    signoff run -j 1 $$config > build/check/$$(basename $$config .toml).log 2>&1 || status=1; done; exit $$status ) & cells=$$!; \
+	status=0; signoff run -j $$(nproc) $(CONFIG) || status=1; wait $$cells || status=1; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do echo; echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # DRAWN CELLS
 layout: $(LAYOUTS) build/layout/lbm_mixer.gds
@@ -174,9 +182,14 @@ model: setup netlist pex $(OSDI)
 # From a clean clone this runs the sign-off, the model's sweeps and the power run first.
 REPORTS := $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
 
-datasheet: $(REPORTS) build/model/$(MODEL_CORNER)/sweeps.json
+BUDGETS := $(foreach corner,tt slow_cold fast_hot,build/budget/$(corner)/budget.txt)
+
+datasheet: $(REPORTS) build/model/$(MODEL_CORNER)/sweeps.json $(BUDGETS)
 	$(MAKE) power CORNER=tt
 	$(PYTHON) -m lobandmixer.datasheet
+
+build/budget/%/budget.txt:
+	$(MAKE) budget CORNER=$*
 
 $(REPORTS):
 	$(MAKE) check

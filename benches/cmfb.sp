@@ -2,10 +2,13 @@ lobandmixer common-mode loop margin at frozen LO states, and a step with the LO 
 .include ../spice/lbm_mixer.spice
 
 .include frozen.spice
+.include stimulus.spice
+.option klu
 
 * LO RUNNING
-* The same cells with the LO on. At 200 ns the bench draws 2.5 uA more from the load's bias input, which raises
-* the common-mode target by 5 %: the common mode's step response shows the loop's damping.
+* The same cells with the LO on. The common mode is read against its target from the settling to the step, where
+* the bench draws 2.5 uA more from the load's bias input, which raises the target by 5 %: the common mode's step
+* response shows the loop's damping.
 irunning vdd running_iref 50u
 xrunning_core vdd 0 running_rfp running_rfn running_gate_bias running_ib_mirror running_trim running_gp running_gn running_ifp running_ifn lbm_core
 xrunning_gmbias vdd 0 running_gate_bias running_ib_gm running_disable lbm_gmbias
@@ -22,7 +25,18 @@ rrunning_loadp running_ifp running_ifmid 1k
 rrunning_loadn running_ifn running_ifmid 1k
 crunning_loadp running_ifp 0 1p
 crunning_loadn running_ifn 0 1p
-irunning_step running_ib_load 0 pulse(0 2.5u 200n 1n 1n 1 2)
+* The common mode is within 0.2 mV of its settled value 20 ns from the start (fast_hot, the slowest), but the
+* loop's slow mode still moves the step's overshoot reading by 0.1 %-points with a 50 ns hold, so the hold
+* stays 100 ns. The overshoot reads within 0.02 %-points 60 ns after the step.
+.param hold=100n
+.param response=100n
+vstep step 0 pulse(0 1 {settle+hold} 1n 1n 1 2)
+grunning_step running_ib_load 0 step 0 2.5u
+
+* run by the control section after the frozen states
+.save v(running_ifp) v(running_ifn) v(xrunning_load.tgt) v(running_trim) v(running_lo) v(step)
+.save v(trim_drive) v(trim_gate) i(vprobe) i(vtrim_meter_p) i(vtrim_meter_n) v(frozen_ifp) v(frozen_ifn) v(xfrozen_load.tgt)
+.tran 10p {settle+hold+response} 0 10p
 
 * TRIM CURRENT
 * Copies of the trim device with the gate and drain voltages of the core's own, since the core's devices are
@@ -58,6 +72,6 @@ foreach state 1 0 -1
   write cmfb_state{$state}.raw loop
 end
 alter vprobe ac=0
-tran 10p 300n 0 10p
-write cmfb_running.raw v(running_ifp) v(running_ifn) v(xrunning_load.tgt) v(running_trim) v(running_lo)
+run
+write cmfb_running.raw v(running_ifp) v(running_ifn) v(xrunning_load.tgt) v(running_trim) v(running_lo) v(step)
 .endc

@@ -47,4 +47,13 @@ ac lin 1 900e6 900e6
 let folded = (i(vmeter_ifp) - i(vmeter_ifn))/i(vrf)
 let folded_gain_db = db(folded)
 print folded_gain_db
+
+* dp pole: where the mirror input's voltage per RF current falls 3 dB below its in-band peak
+ac dec 50 1e7 2e10
+let fold_input = db((v(xcore.dp) - v(xcore.dn))/i(vrf))
+meas ac fold_input_peak max fold_input
+let fold_input_corner = fold_input_peak - 3
+meas ac dp_pole_hz when fold_input=fold_input_corner fall=last
+let dp_pole_ghz = dp_pole_hz/1e9
+print dp_pole_ghz
 .endc

@@ -7,7 +7,8 @@
 .param state=1
 .param swing=0.45
 .param rf_ac=0
-.param rf_tone=0
+.param rf_on=0
+.param rf_level=-20
 
 vsupply vdd 0 {vdd}
 ifrozen vdd frozen_iref 50u
@@ -28,11 +29,10 @@ rfrozen_lo frozen_lo 0 50
 vprobe trim_gate trim_drive dc 0 ac 0
 iprobe 0 trim_gate dc 0 ac 0
 
-* One floating source between the two 50 ohm halves, so that .noise refers to the whole 100 ohm source; a second
-* tone at 905 MHz in series with it for the model's two-tone fit
-.param rf_second=0
-vrf source_p source_second dc 0 ac {rf_ac} sin(0 {rf_tone} 900e6)
-vrf_second source_second source_n dc 0 sin(0 {rf_second} 905e6)
+* One floating source between the two 50 ohm halves, so that .noise refers to the whole 100 ohm source. With
+* rf_on it also carries a 900 MHz tone of rf_level dBm available, whose level the bench can write as v(rf_level).
+vrf source_p source_n dc 0 ac {rf_ac} sin(0 {rf_on*emf(rf_level)} 900e6)
+vrf_level rf_level 0 {rf_level}
 rsource_p source_p frozen_rfp 50
 rsource_n source_n frozen_rfn 50
 

@@ -2,6 +2,7 @@ lobandmixer noise figure estimate from frozen LO states
 .include ../spice/lbm_mixer.spice
 
 .include frozen.spice
+.include stimulus.spice
 
 .control
 set num_threads=1

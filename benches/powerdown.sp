@@ -1,6 +1,8 @@
 lobandmixer supply current in power-down, LO running and RF on
 .include ../spice/lbm_mixer.spice
 .include sources.spice
+.include stimulus.spice
+.option klu
 
 * POWER-DOWN
 * en low from the start, and the SoC stops iref while en is low
@@ -9,10 +11,10 @@ renable enable_source en 1k
 iref vdd iref 0
 
 .param prf=-30
-.param vrf={sqrt(8*100*1e-3*pwr(10, prf/10))}
-vrfp sourcep 0 sin(0 {vrf/2} 900e6)
-vrfn sourcen 0 sin(0 {-vrf/2} 900e6)
+vrfp sourcep 0 sin(0 {emf(prf)/2} 900e6)
+vrfn sourcen 0 sin(0 {-emf(prf)/2} 900e6)
 
+.save i(vsupply) v(iref) v(ifp) v(ifn)
 .tran 10p 100n 0 10p
 
 .control

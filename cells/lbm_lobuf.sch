@@ -126,7 +126,7 @@ C {lab_pin.sym} 1980 -300 0 0 {name=l74 lab=plus_drive}
 C {lab_pin.sym} 2020 -270 0 1 {name=l75 lab=minus_drive}
 C {lab_pin.sym} 2020 -300 0 1 {name=l76 lab=vdd}
 T {cross-coupled at half the driver: holds the
-skew under 2 ps at every corner} 2170 -320 0 0 0.2 0.2 {}
+skew within 2.1 ps at every corner} 2170 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -160 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -190 0 1 {name=l77 lab=minus_drive}
 C {lab_pin.sym} 1980 -160 0 0 {name=l78 lab=plus_drive}
@@ -254,7 +254,7 @@ C {sg13g2_pr/cap_cmim.sym} 2800 940 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 
 C {lab_pin.sym} 2800 910 0 1 {name=l153 lab=amp_out}
 C {lab_pin.sym} 2800 970 0 1 {name=l154 lab=vss}
 T {0.49 pF: loop unity gain 13 to 14 MHz,
-margin 87 deg or more} 2970 920 0 0 0.2 0.2 {}
+margin 86 deg or more} 2970 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 780 0 0 {name=M34 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 750 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 3180 780 0 0 {name=l156 lab=amp_out}

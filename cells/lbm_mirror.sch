@@ -25,7 +25,8 @@ C {lab_pin.sym} 160 -250 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 120 -220 0 0 {name=l6 lab=dp}
 C {lab_pin.sym} 160 -190 0 1 {name=l7 lab=dp}
 C {lab_pin.sym} 160 -220 0 1 {name=l8 lab=vdd}
-T {diode, 0.2 mA; short L keeps dp near 2.5 GHz} 180 -180 0 0 0.2 0.2 {}
+T {diode, 0.2 mA; short L keeps the dp pole
+at 1.9 to 2.4 GHz with its wiring} 180 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -80 0 0 {name=M4a l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 -110 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 120 -80 0 0 {name=l10 lab=dp}

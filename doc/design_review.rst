@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn by reviewers who had no part in it. They worked
 concrete cases by hand at the worst corner and reported only faults they could show. The plan was
 changed as listed here, and no limit was eased. A second reading of the plan added row 12, and a review
-of the drawn-core plan added rows 13 to 17, and a review of the whole-macro plan rows 18, 19 and 22 (its
-rows 20, 21 and 23 concern the quadrature pair, which is not built yet). The last column names the run or test that covers each row
+of the drawn-core plan added rows 13 to 17, a review of the whole-macro plan rows 18, 19 and 22 (its
+rows 20, 21 and 23 concern the quadrature pair, which is not built yet), and a review of the macro's mode
+changes and sign-off cost rows 28 and 29 (its rows 24 to 27, the LO gates at mode changes, are not mended
+yet). The last column names the run or test that covers each row
 and says where that run is still to come.
 
 .. list-table::
@@ -112,7 +114,7 @@ and says where that run is still to come.
      - The transconductor's replica cannot be diode-connected at slow_cold, so its bias needs a
        feedback amplifier whose stability and start-up nothing checked.
      - risks every row
-     - The sensing amplifier and its compensation are defined in lbm_gm.
+     - The sensing amplifier and its compensation are defined in lbm_gmbias, beside the replica.
      - Bench ``gm_loop`` in every signoff run: phase margin 101 to 110 deg with the real gate-bias load,
        and a supply and iref ramp from zero at three corners (rows gm_loop_pm and gm_startup). The LO
        buffer's vbq replica loop has the same bench (lobuf_loop).
@@ -145,8 +147,9 @@ and says where that run is still to come.
      - A slip planted in a core schematic changes no simulated netlist once the extraction is simulated,
        so the planted faults could not fail the rows they name.
      - breaks CI
-     - The circuit fault goes into lbm_gmbias, which is still simulated as a schematic, and fails the
-       replica loop's diode-current row; the layout fault goes into the Magic script. The model's fault
+     - The circuit fault goes into lbm_gmbias and is patched into its schematic and its Magic script alike,
+       since lbm_gmbias is simulated from its extraction too, and fails the replica loop's diode-current
+       row; the layout fault goes into the Magic script. The model's fault
        (one M4 copy with its gate on its drain) is patched into the schematic and the Magic script alike,
        and the model has rows of its own at the specification's limits.
      - faults ``gmbias_inputs_swapped``, ``substrate_ring_left_out`` and ``mirror_copy_diode`` (the last
@@ -183,9 +186,29 @@ and says where that run is still to come.
      - The wake-up runs, the top level's conversions and the quadrature pair's runs push CI past 120
        minutes on two cores.
      - breaks CI
-     - Power-down current from one 100 ns run a corner and wake-up from one 1.3 us run a corner; each drawn
-       block's own row from a bench of a few seconds; the first window of the conversion, compression and
-       two-tone benches 200 ns in, ten time constants of the RF coupling; the 16 IIP2 samples run one level
-       and the quiet window (700 ns against the corners' 1 us); the whole run timed pinned to two cores.
+     - Power-down current from one 100 ns run a corner and wake-up from one 900 ns run a corner; each drawn
+       block's own row from a bench of a few seconds; the 16 IIP2 samples run one level and the quiet window;
+       the whole run timed pinned to two cores. Rows 28 and 29 took the cost further.
      - the README's CPU table and the pinned run it records.
+   * - 28
+     - IIP2 is the solver's error: at reltol 1e-4 samples 1 and 2 read +68.0 and +64.9 dBm, at 1e-5 +73.7
+       and +84.9, and tmax, trap and reltol 1e-3 move it by -7 to +10 dB while the gain moves under 0.02 dB.
+     - misstates iip2 (met either way)
+     - The mismatch samples' bench runs on a time grid that repeats with the LO (trtol 1000, so that only
+       tmax and the LO's breakpoints set the steps) at reltol 1.25e-5, where halving the tolerance moved no
+       sample of 1 to 6, 7, 8, 9 or 12 by more than 0.26 dB; its post script fails a run whose grid has
+       lost its period. Worst of 16: +54.37 dBm (sample 8).
+     - doc/iip2_convergence.rst; row iip2 of ``signoff/lobandmixer.toml``.
+   * - 29
+     - The whole ``.ci/run`` took 126.1 minutes pinned to two cores (217 CPU-minutes of user time) against
+       120, and the quadrature pair adds about 3.5 mixer runs a corner.
+     - breaks CI on a 2-core machine
+     - KLU in every transient deck (0.73 to 0.77 of Sparse's CPU, the same steps and figures; the noise
+       bench stays on Sparse); only the traces that the post scripts read are saved; every first window
+       from 100 ns, sized from the slowest corner's settling (50 ns, fast_hot) with a margin of 2; the
+       wake-up run to 900 ns, rerun to 1.3 us only for a wake-up that ends after 680 ns; the model's own
+       gain row on a short bench of its own, which the model's fault reruns; the configurations' signoff
+       runs side by side in make check, the longest benches first.
+     - the README's CPU table, the before-and-after table of every changed bench, and the whole run's user
+       and system time and its time pinned to two cores, in the README.
 

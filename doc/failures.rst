@@ -18,7 +18,7 @@ lbm_gm
   rppd degeneration, and a feed device at L = 1 um, narrowed the diode-current spread from -39/+20 uA to
   -8/+7 uA over corners.
 - **Probe netlist not written.** ngspice's ``shell`` drops single-quoted arguments and takes ``>`` as its own
-  redirect. The loop bench now writes its probe copy of the cell from Python (``lobandmixer.gm_loop``).
+  redirect. The loop bench now writes its probe copy of the cell from Python (``lobandmixer.loop``).
 
 lbm_load
 --------
@@ -133,6 +133,15 @@ Benches
 - **Model's compression sweep read across its steps.** The sweep's deck kept its 300 ns settle while the
   shared reader moved to 200 ns, so every window straddled a step and make model stopped with "compression
   needs three or more rising input levels". The sweep now settles for 200 ns as well.
+
+- **Budget gain 0.2 to 0.5 dB below the measured gain.** The budget bench read the quad's 900 MHz current
+  through meters into the bench's load, which missed the current into the core's own drain capacitance: the
+  quad passed 0.907 of the mirror's current at tt, as in the model's first fit. Its gain run now holds the IF
+  pins at ground, where the quad passes 0.997.
+- **Budget harmonics 3 dB below their level.** The budget bench drove 0.06325 V of EMF for "-20 dBm
+  available", which behind 100 ohm is -23 dBm (the RMS of the peak EMF had been taken for the peak), so its
+  harmonics read 3 dB (HD2) and 6 dB (HD3) low. The level is now given in dBm and turned into EMF by the one
+  formula in benches/stimulus.spice.
 
 - **State names in ngspice loops.** ``if $position eq on`` compares vectors, not strings, so the cmfb bench
   ran every state as the pair on. The loop now runs over the numbers 1, 0 and -1.

@@ -5,7 +5,7 @@ Model sweeps
 ============
 
 The long sweeps run on the Verilog-A model (model/lbm_mixer.va) fitted by the model bench on the extracted
-blocks at slow_cold. Run: make model MODEL_CORNER=slow_cold at commit 04e43d0. Transistor spot points come from the twotone and
+blocks at slow_cold. Run: make model MODEL_CORNER=slow_cold at commit 059cba6 with local changes. Transistor spot points come from the twotone and
 compression benches at the same corner on the extracted blocks with the macro's wire loads (signoff sim,
 mismatch off), in the same run. The model's
 runs take 5 ps steps at reltol 1e-6, where the benches' 10 ps at 1e-4 leave a numerical floor near -95 dBV.
@@ -57,7 +57,7 @@ intercept from the levels at or below -20 dBm per tone is +2.30 dBm.
      - +2.25
    * - -24.0
      - -26.21
-     - -78.78
+     - -78.79
      - +2.29
    * - -22.0
      - -24.24
@@ -128,7 +128,7 @@ Gain from the source's EMF to the 20 MHz line, one IF period a step. The 1 dB po
    * - -34.0
      - -1.21
    * - -32.0
-     - -1.22
+     - -1.21
    * - -30.0
      - -1.22
    * - -28.0
@@ -146,9 +146,9 @@ Gain from the source's EMF to the 20 MHz line, one IF period a step. The 1 dB po
    * - -16.0
      - -1.34
    * - -14.0
-     - -1.42
+     - -1.41
    * - -12.0
-     - -1.54
+     - -1.53
    * - -10.0
      - -1.73
    * - -8.0
@@ -205,14 +205,14 @@ Spot points against the transistors
    * - compression
      - -20.0
      - gain_db
-     - -1.26
-     - -1.33
-     - +0.06
+     - -1.22
+     - -1.31
+     - +0.08
    * - compression
      - -4.0
      - gain_db
-     - -3.47
-     - -4.07
+     - -3.45
+     - -4.04
      - +0.60
 
 The model's cubic is fitted from a two-tone with the LO running, so it carries the quad's distortion while

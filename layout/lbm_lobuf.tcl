@@ -32,7 +32,7 @@ device bias_copy sg13_lv_pmos w 4.8 l 1 nf 1 topc 0 botc 1 viasrc 80 viadrn 80
 device bias_p2 sg13_lv_pmos w 2 l 0.13 nf 1 topc 0 botc 1
 device replica sg13_lv_pmos w 4.5 l 0.13 nf 2 topc 0 botc 1 conn_gates 1
 device load_p sg13_lv_pmos w 2 l 0.5 nf 1 topc 0 botc 1 viasrc 80 viadrn 80
-device pulldown_p sg13_lv_pmos w 1 l 0.13 nf 1 topc 0 botc 1
+device pullup_p sg13_lv_pmos w 1 l 0.13 nf 1 topc 0 botc 1
 device sink4 sg13_lv_nmos w 4 l 2 nf 1 topc 1 botc 0 viasrc 80 viadrn 80
 device sink2 sg13_lv_nmos w 2 l 2 nf 1 topc 1 botc 0 viasrc 80 viadrn 80
 device sink_m4 sg13_lv_nmos w 3.3 l 2 nf 2 topc 1 botc 0 conn_gates 1 viasrc 80 viadrn 80
@@ -336,9 +336,9 @@ set g5 35.55
 set p1 41.3
 set p2 41.9
 
-# cell x w gate-to-track; then NMOS stripes as {x track}
-foreach {cell x w} {sink4 -26.26 4 sink_m4 -21.4 3.3 sink4 -16.6 4 sink4 -12.9 4 sink2 -9.2 2 pair -5.3 2 pair -1.2 2
-        follower 5.8 2} {
+# NMOS row as {cell x}, then its stripes as {x track}
+foreach {cell x} {sink4 -26.26 sink_m4 -21.4 sink4 -16.6 sink4 -12.9 sink2 -9.2 pair -5.3 pair -1.2
+        follower 5.8} {
     place $cell $x [expr {$y_bias_n + 0.095}]
 }
 foreach {x y} [list -27.45 $y_vss_bias -25.07 $n2 -23.78 $y_vss_bias -21.4 $n1 -19.02 $y_vss_bias \
@@ -352,7 +352,7 @@ foreach {x1 x2 y} [list -21.5 -18.1 $n1 -15.7 -15.1 $n1 -8.11 0.28 $n1 -25.17 -2
 }
 stack 7.8 $n3 3 5
 
-foreach {cell x} {bias_diode -25.38 bias_copy -21.0 bias_p2 -18.6 bias_p2 -16.9 replica -14.9 pulldown_p -12.6
+foreach {cell x} {bias_diode -25.38 bias_copy -21.0 bias_p2 -18.6 bias_p2 -16.9 replica -14.9 pullup_p -12.6
         load_p -5.9 load_p -3.9} {
     place $cell $x [expr {$y_bias_p - 0.095}]
 }

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import intercept, waves
 from .waves import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,17 +20,55 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 MODEL_CORNER = "slow_cold"
 DOC = ROOT / "doc"
 
-# From the architecture's budgets and the design review's model error.
-BUDGET = {
-    "conv_gain": "6.4 dB at tt, at least 4.5 dB at fast_hot",
-    "iip3": "0 to +3 dBm",
-    "icp1db": "about -13 dBm",
-    "iip2": "above +40 dBm",
-    "cmfb_pm": "above 60 deg",
-    "power": "about 4.3 mW",
-    "model_gain": "0.2 dB",
-    "nf_ssb": "19 to 21 dB",
-}
+def _budget_figures():
+    """{corner: {figure: value}} as make budget printed them for each corner (LO frozen with the pair on, schematics)."""
+    found = {}
+    for corner in CORNERS:
+        path = ROOT / "build/budget" / corner / "budget.txt"
+        if not path.exists():
+            raise BenchError(f"{path} is missing: run make budget CORNER={corner} first")
+        figures = {}
+        for line in path.read_text().split("\n"):
+            if line.strip():
+                name, equals, value = line.partition(" = ")
+                if not equals:
+                    raise BenchError(f"{path}: unreadable line {line!r}")
+                figures[name] = float(value)
+        for name in ("gain_estimate_db", "iip3_estimate_dbm"):
+            if name not in figures:
+                raise BenchError(f"{path} has no {name}")
+        found[corner] = figures
+    return found
+
+
+BUDGET_FIGURES = {"conv_gain": "gain_estimate_db", "iip3": "iip3_estimate_dbm"}
+
+
+def budget(figures):
+    """{row: the blocks' budget for it over the corners}, from make budget at each corner."""
+    found = {}
+    for row, name in BUDGET_FIGURES.items():
+        values = [figures[corner][name] for corner in CORNERS]
+        found[row] = f"{min(values):.2f} to {max(values):.2f} {'dB' if row == 'conv_gain' else 'dBm'}"
+    return found
+
+
+def budget_differences(figures, values):
+    """{row: [measured less budget at each corner]} for the rows that make budget covers."""
+    differences = {}
+    for row, name in BUDGET_FIGURES.items():
+        measured = {where: value for where, value, _ in values.get(row, [])}
+        if set(CORNERS) - set(measured):
+            raise BenchError(f"the run holds {row} at {sorted(measured)}, not at every corner")
+        differences[row] = [measured[corner] - figures[corner][name] for corner in CORNERS]
+    # The datasheet's words on the two differences hold only while the figures fall this way.
+    if not all(value < 0 for value in differences["conv_gain"]):
+        raise BenchError(f"the measured gain no longer stands below the budget's at every corner ({differences['conv_gain']})")
+    if not all(abs(value) <= 1.5 for value in differences["iip3"]):
+        raise BenchError(f"the measured IIP3 stands more than 1.5 dB from the budget's ({differences['iip3']})")
+    return differences
+
+
 VIEW = {"model_conv_gain": "model", "model_iip3": "model", "model_gain": "model against extracted blocks",
         "model_iip3_error": "model against extracted blocks"}
 
@@ -105,7 +143,7 @@ def _number(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
 
-def row_table(pending):
+def row_table(pending, budgets):
     lines = []
     for configuration in CONFIGURATIONS:
         rows, values = _rows(configuration), _values(configuration)
@@ -114,7 +152,7 @@ def row_table(pending):
             limit = _limit(spec)
             if not found:
                 status = "open: " + pending.get(f"{configuration}:spec:{name}", "no value in the run")
-                lines.append([name, spec.get("about", ""), limit, BUDGET.get(name, ""), "", "", "", status])
+                lines.append([name, spec.get("about", ""), limit, budgets.get(name, ""), "", "", "", status])
                 continue
             value, where = _worst(spec, found)
             numbers = [item[1] for item in found]
@@ -123,7 +161,7 @@ def row_table(pending):
             view = VIEW.get(name) or ("macro's merged extraction" if configuration == "lbm_mixer" else "blocks' merged extractions, macro's wires")
             met = all(_met(spec, number) for number in numbers)
             status = ("met" if met else "missed") + (", stretch" if spec.get("stretch") else "")
-            lines.append([name, spec.get("about", ""), limit, BUDGET.get(name, ""), f"{_number(value)}{unit} ({where})", spread, view, status])
+            lines.append([name, spec.get("about", ""), limit, budgets.get(name, ""), f"{_number(value)}{unit} ({where})", spread, view, status])
     return lines
 
 
@@ -274,7 +312,10 @@ def _differing(reports):
 
 def write():
     pending = _pending()
-    rows = row_table(pending)
+    budget_figures = _budget_figures()
+    rows = row_table(pending, budget(budget_figures))
+    differences = budget_differences(budget_figures, _values("lobandmixer"))
+    gain_gap, intercept_gap = (", ".join(f"{value:+.2f}" for value in differences[row]) for row in ("conv_gain", "iip3"))
     reports = {name: _report(name) for name in CONFIGURATIONS + CELLS}
     sweeps_path = ROOT / "build/model" / MODEL_CORNER / "sweeps.json"
     if not sweeps_path.exists():
@@ -336,6 +377,17 @@ extraction. The noise figure is an estimate from .noise at frozen LO states, sin
 noise analysis.
 
 {rst_table(["Row", "What", "Limit", "Budget", "Worst (where)", "Range", "View", "Status"], rows)}
+
+The budget column is what `make budget` prints for today's blocks at tt, slow_cold and fast_hot: the
+schematics with the macro's wire loads and the LO frozen with the pair on. Its gain is 2/pi times the folded
+current at 900 MHz times the IF impedance at 20 MHz, and its IIP3 is the one that a memoryless cubic with the
+third harmonic at the quad's output at -20 dBm would have. The measured figures stand {gain_gap} dB from
+the budget's gain and {intercept_gap} dB from its IIP3 at the three corners. The gain falls below the budget
+because the quad, switching, moves charge between the IF pins every half cycle, which no frozen state shows
+(with the LO running the IF impedance is 773 ohm against 808 ohm with the pair on at slow_cold), and the drawn
+blocks carry wiring that the schematics leave out; we have not split the two further. The third harmonic at
+2.7 GHz and the IM3 products beside the tones take different paths through the mirror and the quad, so the
+harmonic predicts the two-tone IIP3 only to about a dB.
 
 The model's own rows (model_conv_gain, model_iip3) hold the Verilog-A model to the specification's limits,
 since its fit follows any slip in the core, and model_iip3_error holds its IIP3 within 1 dB of the

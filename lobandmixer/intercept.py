@@ -8,6 +8,12 @@ def third_order(input_dbm, fundamental_dbm, product_dbm):
     return input_dbm + (fundamental_dbm - product_dbm) / 2
 
 
+def third_order_from_harmonic(input_dbm, harmonic_db):
+    """Input IP3 of a memoryless cubic from its third harmonic at one tone: two tones of that level each give an
+    IM3 product three times the harmonic (9.54 dB above it)."""
+    return input_dbm - (harmonic_db + 20 * np.log10(3)) / 2
+
+
 def second_order(input_dbm, fundamental_dbm, product_dbm):
     return input_dbm + (fundamental_dbm - product_dbm)
 

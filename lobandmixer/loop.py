@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -79,11 +78,10 @@ def figures(folder, extra=()):
 
 def run(name):
     cell, channel, net, extra = LOOPS[name]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder, netlist, header = (Path(value) for value in post.environment("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"))
     (folder / "probe.spice").write_text(probe_cell(netlist.read_text(), cell, channel, net))
     body = (ROOT / f"benches/{name}_loop.sp").read_text().split("\n", 1)[1]
-    waves.simulate(folder, "loop", f"* {cell} loop\n.include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n.include probe.spice\n{body}\n.end\n")
+    waves.simulate(folder, "loop", f"* {cell} loop\n.include {header}\n.include {netlist}\n.include probe.spice\n{body}\n.end\n")
     return figures(folder, extra)
 
 

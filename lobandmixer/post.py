@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,23 @@ from .waves import BenchError
 LO = 880e6
 RF = 900e6
 IF = 20e6
-START = 200e-9
+STIMULUS = Path(__file__).resolve().parents[1] / "benches/stimulus.spice"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def stimulus(path=STIMULUS):
+    """{name: value} of the plain .param lines of the benches' shared stimulus file (settle, window, recovery)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    values = {}
+    for name, number, suffix in re.findall(r"(?mi)^\.param\s+(\w+)\s*=\s*([-+0-9.e]+)(meg|[fpnumkg])?\s*$", text):
+        try:
+            values[name] = float(number) * SUFFIXES.get(suffix.lower(), 1.0)
+        except ValueError:
+            raise BenchError(f"{path}: {name} = {number}{suffix} is no number") from None
+    return values
 
 
 def environment(*names):
@@ -29,14 +46,20 @@ def _differential(traces, positive, negative):
     return traces[positive] - traces[negative]
 
 
+def _last_window(time):
+    """The start of a run's last window: the benches with one level read it there, after the settling."""
+    return waves.last((time[0], time[-1]), spectrum.WINDOW)
+
+
 def conversion(folder):
     traces = waves.read(folder / "conversion.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "i(vsupply)", "v(vdd)"])
     time = traces["time"]
-    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], START, spectrum.WINDOW), LO)
-    output = spectrum.lines(time, _differential(traces, "v(ifp)", "v(ifn)"), START)
-    source = spectrum.lines(time, _differential(traces, "v(rfp)", "v(rfn)"), START)
-    power = waves.uniform(time, -traces["i(vsupply)"] * traces["v(vdd)"], START, spectrum.WINDOW, spectrum.POINTS)
-    common = waves.uniform(time, 0.5 * (traces["v(ifp)"] + traces["v(ifn)"]), START, spectrum.WINDOW, spectrum.POINTS)
+    start = _last_window(time)
+    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], start, spectrum.WINDOW), LO)
+    output = spectrum.lines(time, _differential(traces, "v(ifp)", "v(ifn)"), start)
+    source = spectrum.lines(time, _differential(traces, "v(rfp)", "v(rfn)"), start)
+    power = waves.uniform(time, -traces["i(vsupply)"] * traces["v(vdd)"], start, spectrum.WINDOW, spectrum.POINTS)
+    common = waves.uniform(time, 0.5 * (traces["v(ifp)"] + traces["v(ifn)"]), start, spectrum.WINDOW, spectrum.POINTS)
     return {
         "gain_db": float(spectrum.db(spectrum.line(output, IF)) - spectrum.db(spectrum.line(source, RF))),
         "if_purity_db": spectrum.purity(output, IF),
@@ -46,11 +69,29 @@ def conversion(folder):
     }
 
 
-TWOTONE_WINDOWS = {"high": 200e-9, "low": 500e-9, "quiet": 800e-9}
-# benches/twotone_sample.sp: the mismatch samples feed only the IIP2 row.
-SAMPLE_WINDOWS = {"high": 200e-9, "quiet": 500e-9}
 FLOOR_MARGIN_DB = 20.0
 PRODUCTS = (5e6, 15e6, 20e6, 25e6, 30e6)
+LEVEL_NAMES = ("high", "low")
+
+
+def level_windows(time, level, on=None):
+    """({name: window start}, {name: dBm}) of a bench's RF levels, each read over the last window of the stretch
+    in which v(level) (available dBm per tone) and v(on) hold; the stretch with the RF off is "quiet"."""
+    traces = [level] if on is None else [level, on]
+    found = waves.stretches(time, traces)
+    windows, levels = {}, {}
+    for stretch in found:
+        middle = np.searchsorted(time, 0.5 * (stretch[0] + stretch[1]))
+        if on is not None and on[middle] < 0.5:
+            if "quiet" in windows or stretch is not found[-1]:
+                raise BenchError("the RF is off other than in the run's last stretch")
+            windows["quiet"] = waves.last(stretch, spectrum.WINDOW)
+            continue
+        if len(levels) == len(LEVEL_NAMES):
+            raise BenchError(f"the run holds more than {len(LEVEL_NAMES)} RF levels")
+        name = LEVEL_NAMES[len(levels)]
+        windows[name], levels[name] = waves.last(stretch, spectrum.WINDOW), float(level[middle])
+    return windows, levels
 
 
 def _twotone_lines(time, output, start, reference=None):
@@ -58,27 +99,38 @@ def _twotone_lines(time, output, start, reference=None):
     return {frequency: float(spectrum.db(spectrum.line(amplitudes, frequency))) for frequency in PRODUCTS}
 
 
-def twotone(folder, windows=TWOTONE_WINDOWS):
+def check_periodic_grid(time, start, length, period=1 / LO):
+    """Fail unless every LO period of the window holds the same number of time points: the mismatch samples'
+    IM2 line is read on a grid that repeats with the LO, so that the solver's error stays out of its bin."""
+    edges = start + period * (0.3137 + np.arange(int(length / period)))
+    counts = np.diff(np.searchsorted(time, edges))
+    if len(counts) < 2 or counts.min() != counts.max():
+        raise BenchError(f"the time points of the window from {start * 1e9:.0f} ns do not repeat with the LO "
+                         f"({counts.min() if len(counts) else 0} to {counts.max() if len(counts) else 0} a period)")
+
+
+def twotone(folder, count=2, periodic=False):
     """IIP3 from the 15 and 30 MHz products, IIP2 from the 5 MHz product, against the window with no RF, which
     is also taken off the others before the transform. With a low window, each line's slope between the two
     levels is checked and the IM2 slope decides whether the 5 MHz line is a product; without one, the floor
-    alone decides."""
-    traces = waves.read(folder / "twotone.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "v(amplitude)"])
+    alone decides. count is the number of RF levels that the run must hold; with periodic, the time points of
+    every window must repeat with the LO (check_periodic_grid)."""
+    traces = waves.read(folder / "twotone.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "v(level)", "v(on)"])
     time = traces["time"]
+    windows, levels = level_windows(time, traces["v(level)"], traces["v(on)"])
+    if len(levels) != count or "quiet" not in windows:
+        raise BenchError(f"the run holds {len(levels)} RF levels{'' if 'quiet' in windows else ' and no quiet window'}, where {count} and a quiet window were expected")
     spectrum.check_clock(waves.frequency(time, traces["v(lo)"], windows["high"], spectrum.WINDOW), LO)
+    if periodic:
+        for start in windows.values():
+            check_periodic_grid(time, start, spectrum.WINDOW)
     output = _differential(traces, "v(ifp)", "v(ifn)")
     quiet = _twotone_lines(time, output, windows["quiet"])
-    runs, levels = {}, {}
-    for name in windows.keys() - {"quiet"}:
+    runs = {}
+    for name in levels:
         start = windows[name]
         reference = (time - (windows["quiet"] - start), output)
         runs[name] = _twotone_lines(time, output, start, reference)
-        source = waves.uniform(time, traces["v(amplitude)"], start, spectrum.WINDOW, spectrum.POINTS)
-        if np.ptp(source) > 1e-9 * np.max(source):
-            raise BenchError(f"the RF level moves inside the {name} window")
-        levels[name] = waves.dbm(float(source[0]))
-    if np.max(np.abs(waves.uniform(time, traces["v(amplitude)"], windows["quiet"], spectrum.WINDOW, spectrum.POINTS))) > 0:
-        raise BenchError("the RF is on in the quiet window")
     high, level = runs["high"], levels["high"]
     floor = quiet[5e6] + FLOOR_MARGIN_DB
     figures = {}
@@ -114,26 +166,25 @@ def twotone(folder, windows=TWOTONE_WINDOWS):
     }
 
 
-COMPRESSION_SETTLE = 200e-9
-COMPRESSION_STEP = 50e-9
-
-
 def compression_gains(folder):
-    """(available input in dBm, gain from the RF source's EMF to the 20 MHz line in dB), one IF period a level."""
-    traces = waves.read(folder / "compression.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "v(amplitude)"])
+    """(available input in dBm, gain from the RF source's EMF to the 20 MHz line in dB), each level read over its
+    last IF period."""
+    traces = waves.read(folder / "compression.raw", ["v(sourcep)", "v(sourcen)", "v(ifp)", "v(ifn)", "v(lo)", "v(level)"])
     time = traces["time"]
-    steps = int(round((time[-1] - COMPRESSION_SETTLE) / COMPRESSION_STEP))
-    if steps < 3:
-        raise BenchError(f"the run holds {steps} steps")
-    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], COMPRESSION_SETTLE, steps * COMPRESSION_STEP), LO)
+    found = waves.stretches(time, [traces["v(level)"]])
+    if len(found) < 3:
+        raise BenchError(f"the run holds {len(found)} RF levels, fewer than 3")
+    period = 1 / IF
+    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], found[0][0], found[-1][1] - found[0][0]), LO)
     output = _differential(traces, "v(ifp)", "v(ifn)")
+    source = _differential(traces, "v(sourcep)", "v(sourcen)")
     inputs, gains = [], []
-    for step in range(steps):
-        start = COMPRESSION_SETTLE + step * COMPRESSION_STEP
-        source = float(np.interp(start + COMPRESSION_STEP / 2, time, traces["v(amplitude)"]))
-        amplitude = spectrum.line(spectrum.lines(time, output, start, COMPRESSION_STEP, 1000), IF, COMPRESSION_STEP)
-        inputs.append(waves.dbm(source))
-        gains.append(float(spectrum.db(amplitude) - spectrum.db(source)))
+    for stretch in found:
+        start = waves.last(stretch, period)
+        amplitude = spectrum.line(spectrum.lines(time, output, start, period, 1000), IF, period)
+        emf = spectrum.line(spectrum.lines(time, source, start, period, 1000), RF, period)
+        inputs.append(float(traces["v(level)"][np.searchsorted(time, 0.5 * (stretch[0] + stretch[1]))]))
+        gains.append(float(spectrum.db(amplitude) - spectrum.db(emf)))
     return inputs, gains
 
 
@@ -144,8 +195,6 @@ def compression(folder):
 
 
 STATES = {"on": "state1", "crossing": "state0", "off": "state-1"}
-CMFB_STEP = 200e-9
-CMFB_SETTLE = 100e-9
 
 
 def cmfb(folder):
@@ -159,12 +208,17 @@ def cmfb(folder):
         figures[f"trim_{state}_ua"] = float(max(point["trim_p_ua"][0], point["trim_n_ua"][0]))
     figures["pm_deg"] = intercept.worst([figures[f"pm_{state}_deg"] for state in STATES])
     figures["trim_ua"] = intercept.worst([figures[f"trim_{state}_ua"] for state in STATES], higher_is_better=False)
-    running = waves.read(folder / "cmfb_running.raw", ["v(running_ifp)", "v(running_ifn)", "v(xrunning_load.tgt)", "v(running_lo)"])
+    running = waves.read(folder / "cmfb_running.raw", ["v(running_ifp)", "v(running_ifn)", "v(xrunning_load.tgt)", "v(running_lo)", "v(step)"])
     time = running["time"]
-    spectrum.check_clock(waves.frequency(time, running["v(running_lo)"], CMFB_SETTLE, CMFB_STEP - CMFB_SETTLE), LO)
+    settle = stimulus()["settle"]
+    stepped = np.nonzero(running["v(step)"] > 0.5)[0]
+    if len(stepped) == 0 or time[stepped[0]] <= settle:
+        raise BenchError("the common-mode step does not come after the settling")
+    step = float(time[stepped[0] - 1])
+    spectrum.check_clock(waves.frequency(time, running["v(running_lo)"], settle, step - settle), LO)
     common = 0.5 * (running["v(running_ifp)"] + running["v(running_ifn)"])
-    figures["cm_error_mv"] = abs(stability.mean(time, common - running["v(xrunning_load.tgt)"], CMFB_SETTLE, CMFB_STEP)) * 1e3
-    figures["step_overshoot_pct"] = stability.overshoot(time, common, CMFB_STEP, 1 / LO)
+    figures["cm_error_mv"] = abs(stability.mean(time, common - running["v(xrunning_load.tgt)"], settle, step)) * 1e3
+    figures["step_overshoot_pct"] = stability.overshoot(time, common, step, 1 / LO)
     return figures
 
 
@@ -231,9 +285,8 @@ def noise(folder):
     current = abs(waves.read(folder / "noise_on_current.raw", ["rf_current"], sweep="frequency")["rf_current"][0])
     impedance = abs(waves.read(folder / "noise_crossing_impedance.raw", ["if_impedance"], sweep="frequency")["if_impedance"][0])
     conversion = 2 / np.pi * current * impedance / 2
-    if "SIGNOFF_TEMP" not in os.environ:
-        raise BenchError("SIGNOFF_TEMP is not set, so the source's noise temperature is unknown")
-    source_at_input = 4 * 1.380649e-23 * (273.15 + float(os.environ["SIGNOFF_TEMP"])) * 100
+    temperature = float(environment("SIGNOFF_TEMP")[0])
+    source_at_input = 4 * 1.380649e-23 * (273.15 + temperature) * 100
     factor = 2 * ahead / source + after / (conversion ** 2 * source_at_input)
     return {"nf_ssb_db": float(10 * np.log10(factor)), "front_factor_db": float(10 * np.log10(ahead / source)),
             "conversion_gain_db": float(20 * np.log10(conversion)), "estimate": 1}
@@ -242,13 +295,12 @@ def noise(folder):
 BLOCKS = {"gm": "xfrozen_core.xgm.", "mirror": "xfrozen_core.xmirror.", "quad": "xfrozen_core.xquad.",
           "gmbias": "xfrozen_gmbias.", "load": "xfrozen_load.", "lobuf": "xfrozen_lobuf.", "bias": "xfrozen_bias.",
           "source": "rsource"}
-DISTORTION_START = 150e-9
 DISTORTION_WINDOW = 100e-9
 
 
-def harmonics(time, wave, fundamental=RF, start=DISTORTION_START, length=DISTORTION_WINDOW):
-    """(second, third) harmonic below the fundamental in dB."""
-    amplitudes = spectrum.lines(time, wave, start, length, 5000)
+def harmonics(time, wave, fundamental=RF, length=DISTORTION_WINDOW):
+    """(second, third) harmonic below the fundamental in dB, over the run's last 100 ns."""
+    amplitudes = spectrum.lines(time, wave, waves.last((time[0], time[-1]), length), length, 5000)
     first = spectrum.line(amplitudes, fundamental, length)
     return tuple(float(spectrum.db(spectrum.line(amplitudes, order * fundamental, length) / first)) for order in (2, 3))
 
@@ -267,10 +319,12 @@ def budget(folder):
         "load_ohm": load,
     }
     figures["gain_estimate_db"] = float(20 * np.log10(2 / np.pi * abs(point["quad_current"] / point["pins"]) * load))
-    wave = waves.read(folder / "budget_tran.raw", ["i(gm_p)", "gm_diff", "i(mirror_p)", "mirror_diff", "i(quad_p)", "quad_diff"])
+    wave = waves.read(folder / "budget_tran.raw", ["i(gm_p)", "gm_diff", "i(mirror_p)", "mirror_diff", "i(quad_p)", "quad_diff", "v(rf_level)"])
     for block in ("gm", "mirror", "quad"):
         figures[f"hd2_{block}_db"] = harmonics(wave["time"], wave[f"i({block}_p)"])[0]
         figures[f"hd3_{block}_db"] = harmonics(wave["time"], wave[f"{block}_diff"])[1]
+    figures["tone_dbm"] = float(wave["v(rf_level)"][-1])
+    figures["iip3_estimate_dbm"] = intercept.third_order_from_harmonic(figures["tone_dbm"], figures["hd3_quad_db"])
     shares = _noise_densities(folder / "budget_noise.raw", RF)
     total = sum(shares.values())
     for block, prefix in BLOCKS.items():
@@ -280,6 +334,10 @@ def budget(folder):
 
 
 # WAKE-UP
+class Unsettled(BenchError):
+    """A wake-up run that ends before the IF line has settled."""
+
+
 IF_PERIOD = 1 / IF
 WAKE_STEP = 10e-9
 WAKE_TAIL = 200e-9
@@ -301,7 +359,7 @@ def wake_time(time, output, rise):
     if tail.sum() < 2:
         raise BenchError(f"the run ends less than {WAKE_TAIL * 1e9:.0f} ns after en rises")
     if np.ptp(levels[tail]) > SETTLED_SPREAD_DB:
-        raise BenchError(f"the IF line still moves by {np.ptp(levels[tail]):.2f} dB over the run's last {WAKE_TAIL * 1e9:.0f} ns")
+        raise Unsettled(f"the IF line still moves by {np.ptp(levels[tail]):.2f} dB over the run's last {WAKE_TAIL * 1e9:.0f} ns")
     settled = float(np.mean(levels[tail]))
     outside = np.nonzero(np.abs(levels - settled) > WAKE_BAND_DB)[0]
     end = starts[outside[-1] + 1] + IF_PERIOD if len(outside) else starts[0] + IF_PERIOD
@@ -318,7 +376,7 @@ def wake(folder):
     rise = float(time[high[0]])
     spectrum.check_clock(waves.frequency(time, traces["v(lo)"], rise, spectrum.WINDOW), LO)
     seconds, amplitude = wake_time(time, _differential(traces, "v(ifp)", "v(ifn)"), rise)
-    return {"wake_us": seconds * 1e6, "settled_line_mv": amplitude * 1e3}
+    return {"wake_us": seconds * 1e6, "settled_line_mv": amplitude * 1e3, "en_rise_ns": rise * 1e9, "run_ns": float(time[-1]) * 1e9}
 
 
 def _crossings(time, values, level):
@@ -361,7 +419,7 @@ def gate_edges(time, gp, gn, start, length):
 def gates(folder):
     figures = conversion(folder)
     traces = waves.read(folder / "conversion.raw", ["v(xdut.gp)", "v(xdut.gn)"])
-    skew, duty = gate_edges(traces["time"], traces["v(xdut.gp)"], traces["v(xdut.gn)"], START, spectrum.WINDOW)
+    skew, duty = gate_edges(traces["time"], traces["v(xdut.gp)"], traces["v(xdut.gn)"], _last_window(traces["time"]), spectrum.WINDOW)
     return {**figures, "gate_skew_ps": skew * 1e12, "gate_duty_error_pct": duty}
 
 
@@ -379,6 +437,14 @@ def report(make):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def command(argv, run, module):
+    """The main of a command bench that takes no arguments: run() reported, or the usage."""
+    if argv:
+        print(f"usage: python3 -m {module}", file=sys.stderr)
+        return 2
+    return report(run)
 
 
 def main(argv):

@@ -42,16 +42,19 @@ def _run_description(corner):
 
 def twotone_lines(folder):
     """{window: {frequency: dBV}} of a two-tone run, the high and low windows against the quiet one."""
-    traces = waves.read(folder / "twotone.raw", ["v(ifp)", "v(ifn)", "v(lo)", "v(amplitude)"])
+    traces = waves.read(folder / "twotone.raw", ["v(ifp)", "v(ifn)", "v(lo)", "v(level)", "v(on)"])
     time, output = traces["time"], traces["v(ifp)"] - traces["v(ifn)"]
-    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], post.TWOTONE_WINDOWS["high"], spectrum.WINDOW), post.LO)
+    windows, levels = post.level_windows(time, traces["v(level)"], traces["v(on)"])
+    if set(windows) != {"high", "low", "quiet"}:
+        raise BenchError(f"{folder / 'twotone.raw'} holds the windows {sorted(windows)}, not high, low and quiet")
+    spectrum.check_clock(waves.frequency(time, traces["v(lo)"], windows["high"], spectrum.WINDOW), post.LO)
     found = {}
     for name in ("high", "low"):
-        start = post.TWOTONE_WINDOWS[name]
-        reference = (time - (post.TWOTONE_WINDOWS["quiet"] - start), output)
+        start = windows[name]
+        reference = (time - (windows["quiet"] - start), output)
         found[name] = post._twotone_lines(time, output, start, reference)
-        found[name]["tone_dbm"] = waves.dbm(float(np.interp(start + 100e-9, time, traces["v(amplitude)"])))
-    amplitudes = spectrum.lines(time, output, post.TWOTONE_WINDOWS["high"])
+        found[name]["tone_dbm"] = levels[name]
+    amplitudes = spectrum.lines(time, output, windows["high"])
     found["spectrum_dbv"] = [float(value) for value in spectrum.db(amplitudes[: spectrum.index(400e6) + 1])]
     return found
 

@@ -22,14 +22,11 @@ def run():
     sample = is_sample(Path(header).read_text())
     bench = "benches/twotone_sample.sp" if sample else "benches/twotone.sp"
     waves.simulate(folder, "twotone", deck(bench, header, netlist))
-    return post.twotone(folder, post.SAMPLE_WINDOWS if sample else post.TWOTONE_WINDOWS)
+    return post.twotone(folder, 1, periodic=True) if sample else post.twotone(folder, 2)
 
 
 def main(argv):
-    if argv:
-        print("usage: python3 -m lobandmixer.tones", file=sys.stderr)
-        return 2
-    return post.report(run)
+    return post.command(argv, run, "lobandmixer.tones")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import math
 import re
 import subprocess
 from pathlib import Path
@@ -88,14 +87,23 @@ def frequency(time, values, start, length):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
-def dbm(volts_peak_differential, source_ohms=100.0):
-    """Available power of a differential source with this EMF, in dBm."""
-    return 10 * math.log10(volts_peak_differential ** 2 / (8 * source_ohms) / 1e-3)
+def stretches(time, traces, shortest=1e-9):
+    """[(start, end)] of each stretch over which every trace holds one value, in time order. Stretches shorter
+    than shortest (the ramps between a bench's levels) are left out."""
+    stacked = np.vstack([np.asarray(trace, float) for trace in traces])
+    change = np.any(np.abs(np.diff(stacked, axis=1)) > 1e-9 * (1 + np.abs(stacked[:, :-1])), axis=0)
+    edges = np.concatenate(([0], np.nonzero(change)[0] + 1, [len(time)]))
+    found = [(float(time[first]), float(time[stop - 1])) for first, stop in zip(edges[:-1], edges[1:])]
+    return [(start, end) for start, end in found if end - start >= shortest]
 
 
-def emf(power_dbm, source_ohms=100.0):
-    """The differential peak EMF that makes this available power."""
-    return math.sqrt(8 * source_ohms * 1e-3 * 10 ** (power_dbm / 10))
+def last(stretch, length, slack=20e-12):
+    """The start of the last `length` of a stretch, which must hold it. The window may begin up to slack before
+    the stretch, which starts after the 1 ps ramp from the level before it."""
+    start, end = stretch
+    if end - length < start - slack:
+        raise BenchError(f"the stretch {start:.4g} to {end:.4g} s is shorter than {length:.4g} s")
+    return end - length
 
 
 def simulate(folder, name, text):

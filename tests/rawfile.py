@@ -1,6 +1,15 @@
 import numpy as np
 
 
+def emf(dbm):
+    """Peak differential EMF of a 100 ohm source with dbm available, the tests' own known answer."""
+    return np.sqrt(8 * 100 * 1e-3 * 10 ** (np.asarray(dbm) / 10))
+
+
+def dbm(emf_peak):
+    return 10 * np.log10(np.asarray(emf_peak) ** 2 / (8 * 100) / 1e-3)
+
+
 def write(path, traces, plot="Transient Analysis"):
     """Write {name: array} as a real binary raw file laid out as ngspice writes one, the first trace the sweep."""
     names = list(traces)

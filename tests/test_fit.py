@@ -3,7 +3,7 @@ import pytest
 
 from lobandmixer import fit, model, waves
 from lobandmixer.waves import BenchError
-from rawfile import write
+from rawfile import dbm, emf, write
 
 STEP = 2e-12
 LO_PERIOD = 1 / 880e6
@@ -77,23 +77,22 @@ def test_held_cubic_stops_at_its_peak():
 def test_running_iip3_of_a_known_cubic():
     # a3 = -4/3 /V^2 puts the intercept at 1 V per tone on the pins, 2 V of EMF behind 100 ohm into 100 ohm
     high, low = running_levels(-4 / 3, high=0.02)
-    powers = [waves.dbm(2 * 0.02), waves.dbm(2 * 0.02 / 10 ** (3 / 20))]
+    powers = [dbm(2 * 0.02), dbm(2 * 0.02 / 10 ** (3 / 20))]
     assert fit.running_iip3(high, low, *powers) == pytest.approx(10 * np.log10(4 / 800 / 1e-3), abs=0.02)
     with pytest.raises(BenchError, match="rises"):
         fit.running_iip3(high, dict(low, first=low["first"] * 2), *powers)
 
 
-def running_run(folder, a3=-4 / 3, steady=True):
-    """A running two-tone raw file as benches/model/running_tones.sp writes it, of a cubic switched by a sine LO."""
-    time = np.arange(0, 550e-9 + 5e-12 / 2, 5e-12)
-    emf = np.where(time < 300e-9, waves.emf(-20), waves.emf(-23))
-    if not steady:
-        emf = emf * (1 + 0.01 * (time > 200e-9))
-    pins = emf / 2 * (np.sin(2 * np.pi * 900e6 * time) + np.sin(2 * np.pi * 905e6 * time))
+def running_run(folder, a3=-4 / 3, low_end=600e-9):
+    """A running two-tone raw file as benches/model/running_tones.sp writes it, of a cubic switched by a sine LO:
+    -20 dBm per tone to 300 ns, then -23 dBm to low_end."""
+    time = np.arange(0, low_end + 5e-12 / 2, 5e-12)
+    level = np.where(time <= 300e-9, -20.0, -23.0)
+    pins = emf(level) / 2 * (np.sin(2 * np.pi * 900e6 * time) + np.sin(2 * np.pi * 905e6 * time))
     lo = 0.6 + 0.6 * np.sin(2 * np.pi * 880e6 * time)
     output = 7e-3 * 300 * (pins + a3 * pins ** 3) * np.tanh(4 * (lo - 0.6) / 0.6)
     write(folder / "running_tones.raw", {"time": time, "v(rfp)": pins / 2, "v(rfn)": -pins / 2, "v(ifp)": 0.45 + output / 2,
-                                          "v(ifn)": 0.45 - output / 2, "v(lo)": lo, "v(amplitude)": emf})
+                                          "v(ifn)": 0.45 - output / 2, "v(lo)": lo, "v(level)": level})
 
 
 def test_running_iip3_of_a_run(tmp_path):
@@ -101,9 +100,9 @@ def test_running_iip3_of_a_run(tmp_path):
     assert model.running_iip3(tmp_path) == pytest.approx(10 * np.log10(4 / 800 / 1e-3), abs=0.05)
 
 
-def test_running_iip3_refuses_a_level_that_moves_in_a_window(tmp_path):
-    running_run(tmp_path, steady=False)
-    with pytest.raises(BenchError, match="moves"):
+def test_running_iip3_refuses_a_level_shorter_than_a_window(tmp_path):
+    running_run(tmp_path, low_end=450e-9)
+    with pytest.raises(BenchError, match="shorter"):
         model.running_iip3(tmp_path)
 
 

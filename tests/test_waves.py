@@ -1,6 +1,8 @@
 import os
+import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -61,9 +63,39 @@ def test_missing_trace_fails(raw):
         waves.read(raw, ["v(c)"])
 
 
-def test_power_round_trip():
-    assert waves.dbm(waves.emf(-30)) == pytest.approx(-30)
-    assert waves.emf(-30) == pytest.approx(0.02828, rel=1e-3)
+EMF_DECK = """the benches' EMF of an available power
+.include {stimulus}
+vlow low 0 {{emf(-30)}}
+vhigh high 0 {{emf(0)}}
+rlow low 0 1
+rhigh high 0 1
+.control
+op
+print v(low) v(high)
+.endc
+.end
+"""
+
+
+def test_the_benches_emf_gives_the_available_power(tmp_path):
+    # 100 ohm source: 1 mW available needs 0.8944 V of peak EMF, 1 uW 28.28 mV
+    stimulus = Path(__file__).resolve().parents[1] / "benches/stimulus.spice"
+    (tmp_path / "emf.sp").write_text(EMF_DECK.format(stimulus=stimulus))
+    done = subprocess.run(["ngspice", "-b", "emf.sp"], cwd=tmp_path, capture_output=True, text=True, env=os.environ | {"HOME": str(tmp_path)})
+    found = dict(re.findall(r"(?m)^v\((\w+)\) = (\S+)$", done.stdout))
+    assert float(found["low"]) == pytest.approx(0.028284, rel=1e-4)
+    assert float(found["high"]) == pytest.approx(0.894427, rel=1e-5)
+
+
+def test_stretches_leave_out_the_ramps_between_levels():
+    time = np.array([0, 1, 2, 3, 3.000001, 4, 5, 6, 7, 8]) * 1e-9
+    level = np.array([-20, -20, -20, -20, -23, -23, -23, -23, -23, -23.0])
+    on = np.array([1, 1, 1, 1, 1, 1, 1, 0, 0, 0.0])
+    assert np.ravel(waves.stretches(time, [level])) == pytest.approx(np.array([0, 3, 3.000001, 8]) * 1e-9, abs=1e-18)
+    assert np.ravel(waves.stretches(time, [level, on])) == pytest.approx(np.array([0, 3, 3.000001, 5, 6, 8]) * 1e-9, abs=1e-18)
+    assert waves.last((0.0, 3e-9), 2e-9) == pytest.approx(1e-9)
+    with pytest.raises(BenchError, match="shorter"):
+        waves.last((0.0, 3e-9), 4e-9)
 
 
 NOISE_DECK = """noise shares for the reader's tests

@@ -1,6 +1,8 @@
 lobandmixer model fit at frozen LO states
 .include ../../spice/lbm_mixer.spice
 .include ../frozen.spice
+.include ../stimulus.spice
+.option klu
 
 * The model's current source is the core's short-circuit current, so the IF pins are held at ground. Read
 * through the bench's load instead, the core's own 0.45 pF of drain capacitance took 1.3 dB of the current at

@@ -2,6 +2,8 @@ lobandmixer quad gate drive and IF impedance with the LO running and no RF
 .include ../../spice/lbm_mixer.spice
 .include ../sources.spice
 .include ../enabled.spice
+.include ../stimulus.spice
+.option klu
 
 vrfp sourcep 0 0
 vrfn sourcen 0 0
@@ -11,7 +13,9 @@ vrfn sourcen 0 0
 itest_p 0 ifp sin(0 20u 20e6)
 itest_n ifn 0 sin(0 20u 20e6)
 
-.tran 5p 160n 0 5p
+* read over the last two IF periods
+.save v(xdut.gn) v(xdut.gp) v(lo) v(ifp) v(ifn)
+.tran 5p {settle+100n} 0 5p
 
 .control
 set num_threads=1

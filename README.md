@@ -96,7 +96,9 @@ every bench steps its iref source with en.
 Nothing is cut in the signal path, so the on state keeps every figure. The powerdown bench starts with en low,
 the LO running and RF at -30 dBm, and averages the supply current over whole LO periods (pd_current). The
 wake bench raises en at 20 ns and reads the 20 MHz IF line period by period until it stays within 1 dB of its
-settled value (wake_us). With en low iref's pin sits within 0.21 uV of vss (powerdown bench, three corners).
+settled value (wake_us), which it takes from the run's last 200 ns. It runs to 900 ns, which measures a
+wake-up of up to 680 ns, and lobandmixer.wake reruns it to 1.3 us, past the row's 1 us, when the wake-up ends
+later. With en low iref's pin sits within 0.21 uV of vss (powerdown bench, three corners).
 
 ## Model
 
@@ -125,7 +127,10 @@ of the Results:
 
 The bench then runs the conversion bench on the model and on the transistors and prints the difference
 (model_gain), the two-tone bench on the model for its own IIP3 row, and the LO-running two-tone on the model
-against the transistors' (model_iip3_error). The cubic is fitted from that two-tone with the LO running, so it
+against the transistors' (model_iip3_error). The model's own gain row (model_conv_gain) comes from a shorter
+bench, model_conversion: the same fit without the LO-running two-tone (a3 left at zero, which moves the gain at
+-30 dBm by under 0.01 dB) and the model's conversion, with no transistor conversion, so the model's fault
+reruns only that. The cubic is fitted from that two-tone with the LO running, so it
 carries the quad's distortion while it switches: before, a cubic from the pair held on put the model's IIP3
 2.2 to 3.0 dB above the transistors'. a2 is left at zero, since the running two-tone's 5 MHz line is the
 mismatch-free floor and no second-order figure of the model has a row. The model's gain and IIP3 have rows of
@@ -308,12 +313,12 @@ VIEW is `extracted` (the merged extractions) unless set to `schematic`; both tak
 | layout/ | one Magic script for each drawn cell and one for the macro, with the drawing procedures they share |
 | spice/ | the hand-written top level lbm_mixer |
 | model/ | the Verilog-A model of the mixer |
-| benches/ | the ngspice decks that signoff runs; blocks/ holds the block benches used while designing, model/ the model's fit decks, crossings.toml the crossings' corners |
+| benches/ | the ngspice decks that signoff runs, with stimulus.spice holding the RF source's EMF and the settling and window times that every transient bench shares; blocks/ holds the block benches used while designing, model/ the model's fit decks, crossings.toml the crossings' corners |
 | lobandmixer/ | the spectrum, intercept, stability and noise code run as the benches' post scripts, the finger merge of the extractions and the macro's wire loads, the model's fit and sweeps, and the datasheet's writer |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest for the Python package and the layout rule script; cases/ draws the rule script's test layouts, faults/ holds the planted faults |
 | tools/ | the corner header for block benches, the layout rule script, the EXTBlock step and the layout pictures |
-| doc/ | design review, design failures, attempts at unmet rows, runs at the corners' crossings, the model's sweeps and the datasheet (both written by make, with their plots) |
+| doc/ | design review, design failures, attempts at unmet rows, the IIP2 bench's convergence study, runs at the corners' crossings, the model's sweeps and the datasheet (both written by make, with their plots) |
 
 The raw files of ngspice are read with spicelib, which fails on a truncated file as the benches need. The
 noise runs name several parts of one OSDI device alike, which spicelib refuses, so those real-valued files are
