@@ -25,9 +25,9 @@ rrunning_loadp running_ifp running_ifmid 1k
 rrunning_loadn running_ifn running_ifmid 1k
 crunning_loadp running_ifp 0 1p
 crunning_loadn running_ifn 0 1p
-* The common mode is within 0.2 mV of its settled value 20 ns from the start (fast_hot, the slowest), but the
-* loop's slow mode still moves the step's overshoot reading by 0.1 %-points with a 50 ns hold, so the hold
-* stays 100 ns. The overshoot reads within 0.02 %-points 60 ns after the step.
+* The common mode is within 0.2 mV of its settled value 20 ns from the start (fast_hot, the slowest); the hold
+* keeps its 100 ns of before, since its overshoot figure was not rerun with a shorter one. The overshoot reads
+* within 0.02 %-points 60 ns after the step. The step falls on a whole number of LO periods (176).
 .param hold=100n
 .param response=100n
 vstep step 0 pulse(0 1 {settle+hold} 1n 1n 1 2)

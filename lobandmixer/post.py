@@ -211,8 +211,10 @@ def cmfb(folder):
     running = waves.read(folder / "cmfb_running.raw", ["v(running_ifp)", "v(running_ifn)", "v(xrunning_load.tgt)", "v(running_lo)", "v(step)"])
     time = running["time"]
     settle = stimulus()["settle"]
-    stepped = np.nonzero(running["v(step)"] > 0.5)[0]
-    if len(stepped) == 0 or time[stepped[0]] <= settle:
+    # The step starts where v(step) leaves zero, a breakpoint of its ramp and a whole number of LO periods in:
+    # the overshoot's averages over whole LO periods read 0.1 %-points apart half a nanosecond later.
+    stepped = np.nonzero(running["v(step)"] > 0)[0]
+    if len(stepped) == 0 or time[stepped[0] - 1] <= settle:
         raise BenchError("the common-mode step does not come after the settling")
     step = float(time[stepped[0] - 1])
     spectrum.check_clock(waves.frequency(time, running["v(running_lo)"], settle, step - settle), LO)

@@ -301,7 +301,7 @@ PDK=ihp-sg13g2 for the tools it starts, since the kit's xschemrc reads the set-u
 | `make power` | each block's supply power with the LO running at tt, outside signoff |
 | `make datasheet` | doc/datasheet.rst and its plots from the last signoff runs, make model and make power (it runs them first where their results are missing) |
 | `make test` | pytest |
-| `make check` | pytest, then `signoff run` on every configuration in signoff/ |
+| `make check` | pytest, then `signoff run` on every configuration in signoff/: the whole mixer's on every core, the others one after another beside it on one |
 
 VIEW is `extracted` (the merged extractions) unless set to `schematic`; both take the macro's wire loads.
 
