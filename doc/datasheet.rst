@@ -12,9 +12,9 @@ and pins. The IP has no digital logic: the LO buffer is transistor-level, so the
 self-checking bench, a reset test in Icarus, the OpenROAD flow and a logic fault) do not apply. With en low the
 macro draws only leakage.
 
-Figures come from the `signoff run` of every configuration whose committed inputs, as its report lists them, are those of commit 94eb686
-(lobandmixer: PASS, 2026-12-25 03:48 UTC; lbm_mixer: PASS, 2026-12-25 01:55 UTC; lbm_core: PASS, 2026-12-25 01:47 UTC; lbm_gmbias: PASS, 2026-12-25 01:47 UTC; lbm_load: PASS, 2026-12-25 01:47 UTC; lbm_lobuf: PASS, 2026-12-25 01:49 UTC; lbm_bias: PASS, 2026-12-25 01:46 UTC), from `make model`
-(make model MODEL_CORNER=slow_cold at commit 04e43d0) and from `make power` at tt.
+Figures come from the `signoff run` of every configuration whose committed inputs, as its report lists them, are those of commit 3a2d32e
+(lobandmixer: PASS, 2026-12-25 10:48 UTC; lbm_mixer: PASS, 2026-12-25 10:42 UTC; lbm_core: PASS, 2026-12-25 10:35 UTC; lbm_gmbias: PASS, 2026-12-25 10:36 UTC; lbm_load: PASS, 2026-12-25 10:36 UTC; lbm_lobuf: PASS, 2026-12-25 10:38 UTC; lbm_bias: PASS, 2026-12-25 10:35 UTC), from `make model`
+(make model MODEL_CORNER=slow_cold at commit 3a2d32e) and from `make power` at tt.
 
 Ports
 -----
@@ -91,7 +91,7 @@ noise analysis.
      - whole mixer at typical: the 20 MHz IF line stands above every other IF line from 5 to 400 MHz, RF -30 dBm
      - at least 30 dB
      -  
-     - 74.66 dB (tt)
+     - 74.72 dB (tt)
      -  
      - blocks' merged extractions, macro's wires
      - met
@@ -99,14 +99,14 @@ noise analysis.
      - whole mixer at every corner: the 20 MHz IF line stands above every other IF line from 5 to 400 MHz, RF -30 dBm
      - at least 30 dB
      -  
-     - 69.31 dB (slow_cold)
-     - 69.31 to 82.12 dB
+     - 69.56 dB (slow_cold)
+     - 69.56 to 82.15 dB
      - blocks' merged extractions, macro's wires
      - met
    * - conv_gain
      - conversion voltage gain, differential IF at 20 MHz over differential RF at the pins, extracted transistors
      - 3 to 12 dB
-     - 6.4 dB at tt, at least 4.5 dB at fast_hot
+     - 5.28 to 5.96 dB
      - 4.442 dB (slow_cold)
      - 4.442 to 5.512 dB
      - blocks' merged extractions, macro's wires
@@ -114,31 +114,31 @@ noise analysis.
    * - iip3
      - input IP3, available power from the 100 ohm source, worse of the 15 and 30 MHz products, extracted transistors
      - at least -5 dBm
-     - 0 to +3 dBm
-     - 2.307 dBm (slow_cold)
-     - 2.307 to 3.645 dBm
+     - 1.30 to 2.52 dBm
+     - 2.303 dBm (slow_cold)
+     - 2.303 to 3.643 dBm
      - blocks' merged extractions, macro's wires
      - met
    * - icp1db
      - input 1 dB compression, available power from the 100 ohm source, extracted transistors
      - at least -16 dBm
-     - about -13 dBm
-     - -7.714 dBm (slow_cold)
-     - -7.714 to -6.041 dBm
+     -  
+     - -7.658 dBm (slow_cold)
+     - -7.658 to -5.916 dBm
      - blocks' merged extractions, macro's wires
      - met
    * - iip2
      - input IP2 from the 5 MHz product, worst of 16 mismatch samples at typical
      - at least 25 dBm
-     - above +40 dBm
-     - 53.63 dBm (tt sample 8)
-     - 53.63 to 70.06 dBm
+     -  
+     - 54.37 dBm (tt sample 8)
+     - 54.37 to 95.23 dBm
      - blocks' merged extractions, macro's wires
      - met
    * - cmfb_pm
      - phase margin of the common-mode feedback loop
      - at least 55 deg
-     - above 60 deg
+     -  
      - 76.99 deg (fast_hot)
      - 76.99 to 77.62 deg
      - blocks' merged extractions, macro's wires
@@ -154,7 +154,7 @@ noise analysis.
    * - power
      - supply power with the LO running, reference current included
      - at most 8 mW
-     - about 4.3 mW
+     -  
      - 4.626 mW (tt)
      -  
      - blocks' merged extractions, macro's wires
@@ -162,15 +162,15 @@ noise analysis.
    * - model_gain
      - magnitude of the Verilog-A model's conversion gain less the extracted transistors', same corner
      - at most 0.5 dB
-     - 0.2 dB
-     - 0.08858 dB (slow_cold)
-     - 0.03665 to 0.08858 dB
+     -  
+     - 0.08849 dB (slow_cold)
+     - 0.03653 to 0.08849 dB
      - model against extracted blocks
      - met
    * - nf_ssb
      - SSB noise figure, an estimate from .noise at frozen LO phases
      - at most 15 dB
-     - 19 to 21 dB
+     -  
      - 24.55 dB (slow_cold)
      - 24.09 to 24.55 dB
      - blocks' merged extractions, macro's wires
@@ -179,10 +179,50 @@ noise analysis.
      - input IP3, stretch
      - at least 0 dBm
      -  
-     - 2.307 dBm (slow_cold)
-     - 2.307 to 3.645 dBm
+     - 2.303 dBm (slow_cold)
+     - 2.303 to 3.643 dBm
      - blocks' merged extractions, macro's wires
      - met, stretch
+   * - model_conv_gain
+     - the Verilog-A model's conversion gain, fitted at the corner, held to the specification's gain limits
+     - 3 to 12 dB
+     -  
+     - 4.535 dB (slow_cold)
+     - 4.535 to 5.553 dB
+     - model
+     - met
+   * - model_iip3
+     - the Verilog-A model's IIP3 from the two-tone bench, held to the specification's IIP3 limit
+     - at least -5 dBm
+     -  
+     - 2.31 dBm (slow_cold)
+     - 2.31 to 3.607 dBm
+     - model
+     - met
+   * - model_iip3_error
+     - the model's IIP3 against the transistors', both from two tones with the LO running, magnitude of the difference
+     - at most 1 dB
+     -  
+     - 0.03494 dB (fast_hot)
+     - 0.005257 to 0.03494 dB
+     - model against extracted blocks
+     - met
+   * - wake_us
+     - from en rising until the 20 MHz IF line stays within 1 dB of its settled value, LO running, RF at -30 dBm
+     - at most 1 us
+     -  
+     - 0.56 us (slow_cold)
+     - 0.33 to 0.56 us
+     - blocks' merged extractions, macro's wires
+     - met
+   * - pd_current
+     - magnitude of the mean supply current with en low, LO running and RF at -30 dBm, over whole LO periods of a transient
+     - at most 10 uA
+     -  
+     - 1.689 uA (fast_hot)
+     - 0.08746 to 1.689 uA
+     - blocks' merged extractions, macro's wires
+     - met
    * - gm_loop_pm
      - phase margin of lbm_gmbias's replica bias loop, Tian's probe with the core as its gate-bias load
      - at least 60 deg
@@ -223,52 +263,12 @@ noise analysis.
      - 1.416e-08 to 6.814e-08 mV
      - blocks' merged extractions, macro's wires
      - met
-   * - pd_current
-     - magnitude of the mean supply current with en low, LO running and RF at -30 dBm, over whole LO periods of a transient
-     - at most 10 uA
-     -  
-     - 1.689 uA (fast_hot)
-     - 0.08746 to 1.689 uA
-     - blocks' merged extractions, macro's wires
-     - met
-   * - wake_us
-     - from en rising until the 20 MHz IF line stays within 1 dB of its settled value, LO running, RF at -30 dBm
-     - at most 1 us
-     -  
-     - 0.56 us (slow_cold)
-     - 0.33 to 0.56 us
-     - blocks' merged extractions, macro's wires
-     - met
-   * - model_conv_gain
-     - the Verilog-A model's conversion gain, fitted at the corner, held to the specification's gain limits
-     - 3 to 12 dB
-     -  
-     - 4.53 dB (slow_cold)
-     - 4.53 to 5.549 dB
-     - model
-     - met
-   * - model_iip3
-     - the Verilog-A model's IIP3 from the two-tone bench, held to the specification's IIP3 limit
-     - at least -5 dBm
-     -  
-     - 2.31 dBm (slow_cold)
-     - 2.31 to 3.608 dBm
-     - model
-     - met
-   * - model_iip3_error
-     - the model's IIP3 against the transistors', both from two tones with the LO running, magnitude of the difference
-     - at most 1 dB
-     -  
-     - 0.03494 dB (fast_hot)
-     - 0.005257 to 0.03494 dB
-     - model against extracted blocks
-     - met
    * - conv_gain
      - the specification's conversion gain row on the whole macro's merged extraction
      - 3 to 12 dB
-     - 6.4 dB at tt, at least 4.5 dB at fast_hot
-     - 4.441 dB (slow_cold)
-     - 4.441 to 5.512 dB
+     - 5.28 to 5.96 dB
+     - 4.442 dB (slow_cold)
+     - 4.442 to 5.512 dB
      - macro's merged extraction
      - met
    * - lu_b
@@ -320,6 +320,17 @@ noise analysis.
      - macro's merged extraction
      - met
 
+The budget column is what `make budget` prints for today's blocks at tt, slow_cold and fast_hot: the
+schematics with the macro's wire loads and the LO frozen with the pair on. Its gain is 2/pi times the folded
+current at 900 MHz times the IF impedance at 20 MHz, and its IIP3 is the one that a memoryless cubic with the
+third harmonic at the quad's output at -20 dBm would have. The measured figures stand -0.73, -0.83, -0.45 dB from
+the budget's gain and +1.37, +1.00, +1.13 dB from its IIP3 at the three corners. The gain falls below the budget
+because the quad, switching, moves charge between the IF pins every half cycle, which no frozen state shows
+(with the LO running the IF impedance is 773 ohm against 808 ohm with the pair on at slow_cold), and the drawn
+blocks carry wiring that the schematics leave out; we have not split the two further. The third harmonic at
+2.7 GHz and the IM3 products beside the tones take different paths through the mirror and the quad, so the
+harmonic predicts the two-tone IIP3 only to about a dB.
+
 The model's own rows (model_conv_gain, model_iip3) hold the Verilog-A model to the specification's limits,
 since its fit follows any slip in the core, and model_iip3_error holds its IIP3 within 1 dB of the
 transistors' from two tones with the LO running. Against the transistors at slow_cold (make model):
@@ -360,14 +371,14 @@ transistors' from two tones with the LO running. Against the transistors at slow
    * - compression
      - -20.0
      - gain_db
-     - -1.26
-     - -1.33
-     - +0.06
+     - -1.22
+     - -1.31
+     - +0.08
    * - compression
      - -4.0
      - gain_db
-     - -3.47
-     - -4.07
+     - -3.45
+     - -4.04
      - +0.60
 
 The model's conversion gain is fitted within 0.1 dB, and its cubic comes from a two-tone with the LO running,
@@ -439,7 +450,7 @@ CPU time
 --------
 
 Each bench's runs, timed from the files of its run folders in the signoff run above (one core a run, with
-other runs beside it on the same machine); 189 CPU-minutes in all, faults not included.
+other runs beside it on the same machine); 96 CPU-minutes in all, faults not included.
 
 .. list-table::
    :header-rows: 1
@@ -449,67 +460,70 @@ other runs beside it on the same machine); 189 CPU-minutes in all, faults not in
      - CPU-minutes
    * - lobandmixer: cmfb
      - 3
-     - 12.6
+     - 7.3
    * - lobandmixer: compression
      - 3
-     - 16.9
+     - 8.8
    * - lobandmixer: conversion
      - 3
-     - 8.7
+     - 3.2
    * - lobandmixer: gm_loop
      - 3
-     - 0.3
+     - 0.2
    * - lobandmixer: lobuf_loop
      - 3
-     - 0.6
+     - 0.5
    * - lobandmixer: model
      - 3
-     - 20.2
+     - 12.2
+   * - lobandmixer: model_conversion
+     - 3
+     - 2.9
    * - lobandmixer: noise
      - 3
      - 0.1
    * - lobandmixer: powerdown
      - 3
-     - 1.2
+     - 0.7
    * - lobandmixer: twotone
      - 19
-     - 94.9
+     - 38.7
    * - lobandmixer: wake
      - 3
-     - 21.0
+     - 8.4
    * - lbm_mixer: conversion
      - 3
-     - 8.8
+     - 5.9
    * - lbm_mixer: layout_rules
      - 3
-     - 0.1
+     - 1.3
    * - lbm_core: core_gain
      - 3
-     - 0.2
+     - 0.4
    * - lbm_core: layout_rules
      - 3
      - 0.1
    * - lbm_gmbias: layout_rules
      - 3
-     - 0.1
+     - 0.4
    * - lbm_gmbias: replica_loop
      - 3
-     - 0.2
+     - 0.1
    * - lbm_load: cmfb_amplifier
      - 3
-     - 0.2
+     - 0.3
    * - lbm_load: layout_rules
      - 3
-     - 0.0
+     - 0.2
    * - lbm_lobuf: layout_rules
      - 3
-     - 0.1
+     - 0.7
    * - lbm_lobuf: lobuf_edges
      - 3
      - 2.7
    * - lbm_bias: bias_ratios
      - 3
-     - 0.2
+     - 0.1
    * - lbm_bias: layout_rules
      - 3
-     - 0.0
+     - 0.4

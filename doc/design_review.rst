@@ -102,9 +102,10 @@ and says where that run is still to come.
      - risks landing
      - Compression stepped every 50 ns in one run; faults aimed at rows of one short run; bench
        CPU times recorded in the README.
-     - ``signoff run`` with per-bench times in the README: 23.2 minutes and about 146 CPU-minutes on 8
-       cores with the extracted core, the model bench and the three faults. Not run: the run pinned to 2
-       cores; by the CPU-minutes it would take about 75 minutes.
+     - ``signoff run`` with per-bench times in the README. The ``.ci/run`` of commit 3a2d32e, every block
+       extracted, with the model bench and the three faults: 14.8 minutes and 88.6 CPU-minutes on 8 cores,
+       43.4 minutes pinned to two cores. The run of 059cba6 took 126.1 minutes pinned to two cores
+       (rows 22 and 29).
    * - 11
      - The LO buffer draws about 0.9 mA, not 0.5 mA, and the bias about 0.28 mA.
      - minor

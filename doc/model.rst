@@ -5,7 +5,7 @@ Model sweeps
 ============
 
 The long sweeps run on the Verilog-A model (model/lbm_mixer.va) fitted by the model bench on the extracted
-blocks at slow_cold. Run: make model MODEL_CORNER=slow_cold at commit 059cba6 with local changes. Transistor spot points come from the twotone and
+blocks at slow_cold. Run: make model MODEL_CORNER=slow_cold at commit 3a2d32e. Transistor spot points come from the twotone and
 compression benches at the same corner on the extracted blocks with the macro's wire loads (signoff sim,
 mismatch off), in the same run. The model's
 runs take 5 ps steps at reltol 1e-6, where the benches' 10 ps at 1e-4 leave a numerical floor near -95 dBV.

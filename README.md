@@ -29,41 +29,40 @@ places the five with its rails, straps and pins (see Drawn macro).
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration, as `.ci/run` ran them on a clean
-clone of commit ab98131 (the commits after it change the model's sweep deck and the datasheet's writer,
-which CI does not run, drop a post entry that no bench used, share one reader of the SIGNOFF_* variables (checked by
-pytest and a signoff sim of twotone and model at tt, which gave the same figures), and write documents), at the corners tt (tt, 1.2 V, 27 C), slow_cold (ss,
-1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). In signoff/lobandmixer.toml every
-block is simulated from its merged extraction, and the nets between the blocks carry the capacitance that
-Magic extracts from the macro's own wires (see Drawn macro). The rows marked own are the project's, not the
-specification's. Every configuration ends in SIGNOFF PASS; the stretch row nf_ssb is printed as missed, which
-gates nothing, and stands in `signoff/pending` with the quadrature pair, which is not built yet. The
-datasheet (doc/datasheet.rst) holds the same rows with the model's curves.
+Every figure below comes from the `.ci/run` of commit 3a2d32e on a clean clone with 8 cores, at the corners
+tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
+passives). In signoff/lobandmixer.toml every block is simulated from its merged extraction, and the nets
+between the blocks carry the capacitance that Magic extracts from the macro's own wires (see Drawn macro).
+The rows marked own are the project's, not the specification's. Every configuration ends in SIGNOFF PASS; the
+stretch row nf_ssb is printed as missed, which gates nothing, and stands in `signoff/pending` with the
+quadrature pair, which is not built yet, and the LO gates' overstress at mode changes, which is not mended yet
+(see Power-down). The datasheet (doc/datasheet.rst) holds the same rows with the
+model's curves.
 
 | row | limit | worst (where) | range | status |
 |---|---|---|---|---|
-| function_tt | at least 30 dB | 74.66 dB (tt) |  | met |
-| function | at least 30 dB | 69.31 dB (slow_cold) | 69.31 to 82.12 dB | met |
+| function_tt | at least 30 dB | 74.72 dB (tt) |  | met |
+| function | at least 30 dB | 69.56 dB (slow_cold) | 69.56 to 82.15 dB | met |
 | conv_gain | 3 to 12 dB | 4.442 dB (slow_cold) | 4.442 to 5.512 dB | met |
-| iip3 | at least -5 dBm | 2.307 dBm (slow_cold) | 2.307 to 3.645 dBm | met |
-| icp1db | at least -16 dBm | -7.714 dBm (slow_cold) | -7.714 to -6.041 dBm | met |
-| iip2 | at least 25 dBm | 53.63 dBm (tt sample 8) | 53.63 to 70.06 dBm | met |
+| iip3 | at least -5 dBm | 2.303 dBm (slow_cold) | 2.303 to 3.643 dBm | met |
+| icp1db | at least -16 dBm | -7.658 dBm (slow_cold) | -7.658 to -5.916 dBm | met |
+| iip2 | at least 25 dBm | 54.37 dBm (tt sample 8) | 54.37 to 95.23 dBm | met |
 | cmfb_pm | at least 55 deg | 76.99 deg (fast_hot) | 76.99 to 77.62 deg | met |
 | cmfb_cm | at most 50 mV | 3.252 mV (tt) | 2.267 to 3.252 mV | met |
 | power | at most 8 mW | 4.626 mW (tt) |  | met |
-| model_gain | at most 0.5 dB | 0.08858 dB (slow_cold) | 0.03665 to 0.08858 dB | met |
+| model_gain | at most 0.5 dB | 0.08849 dB (slow_cold) | 0.03653 to 0.08849 dB | met |
 | nf_ssb | at most 15 dB | 24.55 dB (slow_cold) | 24.09 to 24.55 dB | missed, stretch |
-| iip3_stretch | at least 0 dBm | 2.307 dBm (slow_cold) | 2.307 to 3.645 dBm | met, stretch |
+| iip3_stretch | at least 0 dBm | 2.303 dBm (slow_cold) | 2.303 to 3.643 dBm | met, stretch |
+| model_conv_gain (own) | 3 to 12 dB | 4.535 dB (slow_cold) | 4.535 to 5.553 dB | met |
+| model_iip3 (own) | at least -5 dBm | 2.31 dBm (slow_cold) | 2.31 to 3.607 dBm | met |
+| model_iip3_error (own) | at most 1 dB | 0.03494 dB (fast_hot) | 0.005257 to 0.03494 dB | met |
+| wake_us (own) | at most 1 us | 0.56 us (slow_cold) | 0.33 to 0.56 us | met |
+| pd_current (own) | at most 10 uA | 1.689 uA (fast_hot) | 0.08746 to 1.689 uA | met |
 | gm_loop_pm (own) | at least 60 deg | 101.1 deg (fast_hot) | 101.1 to 110.3 deg | met |
 | gm_startup (own) | at most 1 mV | 2.065e-08 mV (tt) | 4.371e-09 to 2.065e-08 mV | met |
 | gm_diode (own) | 150 to 260 uA | 213.1 uA (fast_hot) | 198.3 to 213.1 uA | met |
 | lobuf_loop_pm (own) | at least 60 deg | 85.98 deg (tt) | 85.98 to 88.11 deg | met |
 | lobuf_startup (own) | at most 1 mV | 6.814e-08 mV (fast_hot) | 1.416e-08 to 6.814e-08 mV | met |
-| pd_current (own) | at most 10 uA | 1.689 uA (fast_hot) | 0.08746 to 1.689 uA | met |
-| wake_us (own) | at most 1 us | 0.56 us (slow_cold) | 0.33 to 0.56 us | met |
-| model_conv_gain (own) | 3 to 12 dB | 4.53 dB (slow_cold) | 4.53 to 5.549 dB | met |
-| model_iip3 (own) | at least -5 dBm | 2.31 dBm (slow_cold) | 2.31 to 3.608 dBm | met |
-| model_iip3_error (own) | at most 1 dB | 0.03494 dB (fast_hot) | 0.005257 to 0.03494 dB | met |
 
 The loop benches load lbm_gmbias and lbm_lobuf with the extracted core. signoff/lbm_mixer.toml simulates the
 whole macro from its one merged extraction, cells and top wires together: its conv_gain row reads
@@ -71,7 +70,7 @@ whole macro from its one merged extraction, cells and top wires together: its co
 
 | cell | verdict | DRC | LVS | area (um2) | own rows, three corners |
 |---|---|---|---|---|---|
-| lbm_core | PASS | no violation | 29 devices and 11 ports match | 6156 | core_gain -4.543 to -4.088 dB (at least -4.8 dB) |
+| lbm_core | PASS | no violation | 29 devices and 11 ports match | 6156 | core_gain -4.543 to -4.088 dB (at least -4.8 dB); the dp pole, printed, at 1.91 to 2.37 GHz |
 | lbm_gmbias | PASS | no violation | 18 devices and 5 ports match | 1863 | replica_pm 100.9 to 110.1 deg (at least 60 deg) |
 | lbm_load | PASS | no violation | 30 devices and 8 ports match | 2964 | cmfb_unity_mhz 25.67 to 28.02 MHz (15 to 35 MHz) |
 | lbm_lobuf | PASS | no violation | 49 devices and 7 ports match | 2458 | lobuf_skew 0.3175 to 2.08 ps (at most 5 ps); lobuf_duty 0.1455 to 0.2951 % (at most 1 %) |
@@ -100,6 +99,12 @@ settled value (wake_us), which it takes from the run's last 200 ns. It runs to 9
 wake-up of up to 680 ns, and lobandmixer.wake reruns it to 1.3 us, past the row's 1 us, when the wake-up ends
 later. With en low iref's pin sits within 0.21 uV of vss (powerdown bench, three corners).
 
+One defect is known and not mended yet. The quad gates gp and gn are AC-coupled, and in power-down M42 parks
+them at vdd while the plus path's drive rests at 0 V, so at every wake-up the first LO edge lifts gp above vdd:
+a reviewer's run on the schematics read 2.22 V at fast_hot, past the 1.65 V thin-oxide limit (design review
+row 24, with a slow en edge, a missing iref and a restarted LO in rows 25 to 27). It stands in
+`signoff/pending` as lo_gate_stress.
+
 ## Model
 
 model/lbm_mixer.va is a Verilog-A model with lbm_mixer's pins, compiled by OpenVAF into
@@ -121,7 +126,7 @@ of the Results:
 | lo_threshold | 0.6 | 0.54 | 0.66 |
 | lo_slope | 0.1959 | 0.1861 | 0.213 |
 | r_out | 627.1 | 626.8 | 620.4 |
-| c_out | 3.679e-13 | 4.183e-13 | 3.211e-13 |
+| c_out | 3.681e-13 | 4.186e-13 | 3.212e-13 |
 | v_cm | 0.4745 | 0.4607 | 0.4759 |
 | i_supply | 0.003265 | 0.002943 | 0.003538 |
 
@@ -194,10 +199,10 @@ and run pass 10 um.
 
 | fault | slip | caught by |
 |---|---|---|
-| gmbias_inputs_swapped | lbm_gmbias's sensing amplifier with its inputs swapped, in the schematic and the Magic script | gm_diode (the loop latches, the diode current falls to 0) |
+| gmbias_inputs_swapped | lbm_gmbias's sensing amplifier with its inputs swapped, in the schematic and the Magic script | gm_diode (the loop latches: the diode current falls to about 0 at tt and slow_cold and rises to 1868 uA at fast_hot) |
 | substrate_ring_left_out | the tie ring around M1/M2 left out of the Magic script | lu_b of signoff/lbm_core.toml (14 N+ areas out of reach) |
-| mirror_copy_diode | one of M4's three copies with its gate on its drain sp, in the schematic and the Magic script | model_conv_gain (the model's gain falls below 3 dB with the transistors') |
-| lobuf_enable_tied | the en inputs of both first-stage NAND gates in lbm_lobuf tied to vdd, in the schematic and the Magic script | pd_current (483 to 658.5 uA with the patch) |
+| mirror_copy_diode | one of M4's three copies with its gate on its drain sp, in the schematic and the Magic script | model_conv_gain of the short model_conversion bench (the model's gain falls to 2.52 to 2.75 dB with the transistors') |
+| lobuf_enable_tied | the en inputs of both first-stage NAND gates in lbm_lobuf tied to vdd, in the schematic and the Magic script | pd_current (483 to 658 uA with the patch) |
 
 Each is a patch in tests/faults/ that signoff applies to a copy; its first lines say that it is a deliberate
 test bug. Each circuit fault is patched into the Magic script as well as the schematic, since the blocks are
@@ -209,47 +214,107 @@ doc/crossings.rst holds the block benches and the whole drawn mixer where the co
 and hot at 1.08 V, each process with the other end's passives), run by `make block` and `make crossings`
 outside CI, with the LO's skew and duty at gp and gn at each. Every crossing meets every row that its benches
 print; the LO buffer's schematic alone reads 6.0 ps of skew at slow transistors with bcs passives, where the
-drawn buffer in the mixer reads 0.44 ps.
+drawn buffer in the mixer reads 0.44 ps. Those runs used the benches before the changes of Sign-off cost
+(windows from 200 ns, Sparse) and were not rerun with them.
 
-## Bench CPU time
+## Sign-off cost
 
-Each figure is the time of the runs on one core each, taken from the file times of each run folder of the
-`signoff run`s that `.ci/run` made on a clean clone pinned to two cores (`taskset -c 0,1`). The whole
-`.ci/run` took 126.1 minutes there (217 CPU-minutes of user time), faults and builds included: over the 120
-minutes that a 2-core machine allows, and over the 200 CPU-minutes, so it stands in `signoff/pending`. The
-fault mirror_copy_diode, which reruns the model bench at three corners, took 21.5 minutes of it, and the
-wake and model benches take 21 and 20 CPU-minutes; those are the next to shorten. The conversion, compression and two-tone
-benches read from 200 ns, ten time constants of the RF coupling, and each of the 16 IIP2 samples runs one level
-and the quiet window (benches/twotone_sample.sp, 700 ns against the corners' 1 us), since it feeds only the
-iip2 row.
+The whole `.ci/run` of commit 3a2d32e, on a clean clone with an empty HOME, took 14.8 minutes on 8 cores with
+nothing else running and 88.6 CPU-minutes of user and system time (`/usr/bin/time`, 5266 s user and 48 s
+system). Pinned to two cores (`taskset -c 0,1`) on another clean clone it took 43.4 minutes and 82.4
+CPU-minutes, with the same seven verdicts and every figure the same. The run of 059cba6 took 41.1 minutes on 8
+cores, 187 CPU-minutes, and 126.1 minutes pinned to two cores. The limits are 120 CPU-minutes, 70 minutes on two
+cores and the specification's 30 minutes on 8 cores, so all three are met, and about 70 of the 160
+CPU-minutes allowed with the quadrature pair remain for it.
 
-| configuration | bench | runs | mean run | CPU-minutes |
-|---|---|---|---|---|
-| lobandmixer | cmfb | 3 | 251 s | 12.6 |
-| lobandmixer | compression | 3 | 337 s | 16.9 |
-| lobandmixer | conversion | 3 | 175 s | 8.7 |
-| lobandmixer | gm_loop | 3 | 5 s | 0.3 |
-| lobandmixer | lobuf_loop | 3 | 13 s | 0.6 |
-| lobandmixer | model | 3 | 404 s | 20.2 |
-| lobandmixer | noise | 3 | 2 s | 0.1 |
-| lobandmixer | powerdown | 3 | 24 s | 1.2 |
-| lobandmixer | twotone at the corners | 3 | 425 s | 21.2 |
-| lobandmixer | twotone, IIP2 samples at tt | 16 | 276 s | 73.6 |
-| lobandmixer | wake | 3 | 421 s | 21.0 |
-| lbm_mixer | conversion | 3 | 177 s | 8.8 |
-| lbm_mixer | layout_rules | 3 | 2 s | 0.1 |
-| lbm_core | core_gain | 3 | 4 s | 0.2 |
-| lbm_core | layout_rules | 3 | 1 s | 0.1 |
-| lbm_gmbias | layout_rules | 3 | 1 s | 0.1 |
-| lbm_gmbias | replica_loop | 3 | 4 s | 0.2 |
-| lbm_load | cmfb_amplifier | 3 | 4 s | 0.2 |
-| lbm_load | layout_rules | 3 | 1 s | 0.0 |
-| lbm_lobuf | layout_rules | 3 | 1 s | 0.1 |
-| lbm_lobuf | lobuf_edges | 3 | 53 s | 2.7 |
-| lbm_bias | bias_ratios | 3 | 3 s | 0.2 |
-| lbm_bias | layout_rules | 3 | 1 s | 0.0 |
-| all simulation of the signoff runs |  |  |  | 189 |
-| lobandmixer faults, build and reruns (wall time on two cores) | gmbias_inputs_swapped, lobuf_enable_tied, mirror_copy_diode | 3 | 38, 142 and 1290 s side by side | at most 43 (1290 s on two cores) |
+What changed, bench by bench, with every row, corner, sample count, window and view as before:
+
+- KLU in every transient deck (`.option klu`): the same steps and figures in 0.73 to 0.77 of Sparse's CPU
+  (conversion, compression, twotone, cmfb, wake and the model's decks, each run once at tt with and without
+  it). The noise
+  bench stays on Sparse, which .noise needs, and so does the LO buffer's own bench, which took 158 s and 55447
+  steps with KLU against 27 s and 39396 with Sparse.
+- Only the traces that the post scripts read are saved.
+- Every first window starts at 100 ns instead of 200 ns. The operating point starts the coupling caps at their
+  DC state, so only the LO start and the loops settle: in conversion runs to 500 ns the 20 MHz line read over
+  50 ns stays within 0.001 dB of its settled value from 50 ns on at tt and fast_hot, the slowest, and from 40 ns
+  at slow_cold, and 100 ns is twice that. The settling, window and recovery times and the source's EMF are
+  written once, in benches/stimulus.spice, and the post scripts find each window from the levels that the deck
+  writes (v(level), v(on)).
+- Each compression level lasts 55 ns and is read over its last 50 ns, so 5 ns after its step: read from the
+  step itself, as before, a 2 dB step read 0.02 to 0.04 dB low, since the IF trails it by under 1 ns, and
+  ICP1dB read 0.06 to 0.17 dB low. This is a correction, not a cost lever; it costs 65 ns a run.
+- The wake-up runs to 900 ns, which measures a wake-up of up to 680 ns, and only a later one reruns to 1.3 us.
+- The model's own gain row (model_conv_gain) comes from the short model_conversion bench, so the fault
+  mirror_copy_diode reruns 58 s a corner instead of the whole model bench's 244 s.
+- The IIP2 samples run on an LO-periodic time grid at reltol 1.25e-5 (doc/iip2_convergence.rst), which is
+  converged and takes 109 s a sample, against 276 s in the CPU table of the run at ab98131.
+- In `make check` the whole mixer's signoff run takes every core and the six other configurations run one after
+  another on one core beside it; in lobandmixer's configuration the longest benches come first.
+
+Each changed figure before (runs of 059cba6's benches on this machine, `signoff sim` at the three corners)
+and after (this run), against what the solver's noise allows:
+
+| bench | figure | tt | slow_cold | fast_hot | allowed |
+|---|---|---|---|---|---|
+| conversion | gain_db | 4.9938 / 4.9939 | 4.4419 / 4.4420 | 5.5122 / 5.5123 | 0.05 dB |
+| conversion | power_mw | 4.6261 / 4.6262 | 3.7249 / 3.7249 | 5.5666 / 5.5667 | |
+| conversion | if_purity_db | 74.66 / 74.72 | 69.31 / 69.56 | 82.12 / 82.15 | (rows at 30 dB) |
+| twotone | iip3_dbm | 3.1345 / 3.1319 | 2.3067 / 2.3032 | 3.6449 / 3.6430 | 0.2 dB |
+| compression | icp1db_dbm | -6.7744 / -6.5998 | -7.7138 / -7.6581 | -6.0408 / -5.9160 | 0.05 dB |
+| cmfb | pm_deg | 77.020 / 77.020 | 77.620 / 77.620 | 76.987 / 76.987 | 0.5 deg |
+| cmfb | cm_error_mv | 3.2519 / 3.2519 | 2.2674 / 2.2674 | 3.1995 / 3.1995 | |
+| wake | wake_us | 0.43 / 0.43 | 0.56 / 0.56 | 0.33 / 0.33 | |
+| model | gain_error_db | 0.0596 / 0.0594 | 0.0886 / 0.0885 | 0.0366 / 0.0365 | |
+| model | model_iip3_error_db | 0.0115 / 0.0115 | 0.0053 / 0.0053 | 0.0349 / 0.0349 | |
+| model, model_conversion | model_gain_db (model_conv_gain) | 5.0534 / 5.0574 | 4.5304 / 4.5355 | 5.5488 / 5.5525 | |
+| twotone, samples | iip2_dbm, samples 1 to 4 at tt | 67.96, 64.92, 64.21, 63.54 / 79.45, 95.23, 63.18, 64.68 | | | 1 dB on halving reltol |
+| twotone, samples | iip2_dbm, worst of 16 (sample 8) | 53.63 (the run of ab98131) / 54.37 | | | |
+
+ICP1dB moved by the correction of its read. With 50 ns steps read from the step, as before, the 100 ns
+settling moved it by 0.0008 to 0.0013 dB (runs of the compression bench at the three corners), and KLU moved
+no figure of the bench by more than 1e-7 (tt). IF purity still wanders by up to 0.25 dB from 100 ns at
+slow_cold and needs 150 ns to hold within 0.03 dB; the function rows stand near 70 dB against 30 and were not
+sized on it. model_conv_gain now comes from the fit without its cubic,
+which moves the model's gain at -30 dBm by 0.004 to 0.005 dB. The cmfb bench keeps its timing, and the step's
+overshoot (no row) reads 0.257, 0.109 and 0.484 % against 0.247, 0.093 and 0.472 % before. IIP2 before was
+the solver's error; the samples' figures after are the converged ones, and the worst moved by 0.7 dB.
+
+Each bench's runs in this run, the wall time of each from its run folder's file times. Up to nine runs shared
+eight cores while the other configurations ran, so the times overstate CPU time by up to about a tenth (their
+sum, 95.5 minutes, is above the whole run's 88.6 CPU-minutes, builds and tests included). The mean runs of the
+run pinned to two cores at ab98131 (the CPU table before) stand beside them.
+
+| configuration | bench | runs | mean run | before | minutes |
+|---|---|---|---|---|---|
+| lobandmixer | model | 3 | 244 s | 404 s | 12.2 |
+| lobandmixer | model_conversion | 3 | 58 s | | 2.9 |
+| lobandmixer | wake | 3 | 168 s | 421 s | 8.4 |
+| lobandmixer | powerdown | 3 | 14 s | 24 s | 0.7 |
+| lobandmixer | twotone at the corners | 3 | 192 s | 425 s | 9.6 |
+| lobandmixer | twotone, IIP2 samples at tt | 16 | 109 s | 276 s | 29.2 |
+| lobandmixer | conversion | 3 | 63 s | 175 s | 3.2 |
+| lobandmixer | compression | 3 | 175 s | 337 s | 8.8 |
+| lobandmixer | cmfb | 3 | 145 s | 251 s | 7.3 |
+| lobandmixer | noise | 3 | 2 s | 2 s | 0.1 |
+| lobandmixer | gm_loop | 3 | 5 s | 5 s | 0.2 |
+| lobandmixer | lobuf_loop | 3 | 10 s | 13 s | 0.5 |
+| lbm_mixer | conversion | 3 | 118 s | 177 s | 5.9 |
+| lbm_mixer | layout_rules | 3 | 26 s | 2 s | 1.3 |
+| lbm_core | core_gain | 3 | 8 s | 4 s | 0.4 |
+| lbm_core | layout_rules | 3 | 3 s | 1 s | 0.1 |
+| lbm_gmbias | replica_loop | 3 | 3 s | 4 s | 0.1 |
+| lbm_gmbias | layout_rules | 3 | 7 s | 1 s | 0.4 |
+| lbm_load | cmfb_amplifier | 3 | 5 s | 4 s | 0.3 |
+| lbm_load | layout_rules | 3 | 4 s | 1 s | 0.2 |
+| lbm_lobuf | lobuf_edges | 3 | 54 s | 53 s | 2.7 |
+| lbm_lobuf | layout_rules | 3 | 13 s | 1 s | 0.7 |
+| lbm_bias | bias_ratios | 3 | 2 s | 3 s | 0.1 |
+| lbm_bias | layout_rules | 3 | 8 s | 1 s | 0.4 |
+| lobandmixer faults (wall time) | gmbias_inputs_swapped, lobuf_enable_tied, mirror_copy_diode | 3 | | 1290 s | 2.1 (125 s) |
+
+The layout rule script and core_gain (which now also sweeps for the dp pole) read longer than before: their
+runs now share the cores with the whole mixer's, where they once ran alone, and we did not time them alone.
 
 ## Logic
 
