@@ -100,7 +100,7 @@ and says where that run is still to come.
    * - 10
      - CI time counted to 105 to 140 CPU minutes.
      - risks landing
-     - Compression stepped every 50 ns in one run; faults aimed at rows of one short run; bench
+     - Compression stepped every 55 ns in one run; faults aimed at rows of one short run; bench
        CPU times recorded in the README.
      - ``signoff run`` with per-bench times in the README. The ``.ci/run`` of commit 3a2d32e, every block
        extracted, with the model bench and the three faults: 14.8 minutes and 88.6 CPU-minutes on 8 cores,
