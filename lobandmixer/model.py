@@ -66,7 +66,7 @@ def fitted(folder, vdd, cubic=True):
     r_in, c_in = fit.termination(admittance, post.RF)
     running = waves.read(folder / "switching.raw", ["drive", "v(lo)", "v(ifp)", "v(ifn)"])
     time = running["time"]
-    start = waves.last((time[0], time[-1]), IF_WINDOW)
+    start = post.last_window(time, IF_WINDOW)
     spectrum.check_clock(waves.frequency(time, running["v(lo)"], start, IF_WINDOW), 1 / LO_PERIOD)
     held, switching = fit.transistor_switching(time, running["drive"], SWING, table, LO_PERIOD)
     test = TEST_CURRENT * np.sin(2 * np.pi * post.IF * time)
@@ -102,8 +102,11 @@ def model_netlist(parameters, corner):
             ".ends\n")
 
 
-def _fit(folder, header, netlist, vdd, corner, cubic):
-    """The fitted model's netlist in folder, and the fit's figures."""
+def _fit(cubic):
+    """(run folder, header, the fitted model's netlist in the folder, the fit's figures) of the corner that
+    signoff's variables name."""
+    folder, header, netlist, vdd, corner = post.environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    folder, vdd = Path(folder), float(vdd)
     waves.simulate(folder, "fit", deck("benches/model/fit.sp", header, netlist))
     waves.simulate(folder, "switching", deck("benches/model/switching.sp", header, netlist))
     if cubic:
@@ -111,14 +114,12 @@ def _fit(folder, header, netlist, vdd, corner, cubic):
     parameters, figures = fitted(folder, vdd, cubic)
     model = folder / "model.spice"
     model.write_text(model_netlist(parameters, corner))
-    return model, figures
+    return folder, header, netlist, model, figures
 
 
 def run():
     """The fit, then the model against the transistors: conversion gain and IIP3 from two tones with the LO running."""
-    folder, header, netlist, vdd, corner = post.environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    folder = Path(folder)
-    model, figures = _fit(folder, header, netlist, float(vdd), corner, cubic=True)
+    folder, header, netlist, model, figures = _fit(cubic=True)
     for bench in ("benches/conversion.sp", "benches/twotone.sp", "benches/model/running_tones.sp"):
         waves.simulate(folder / "model", Path(bench).stem, deck(bench, header, model=model))
     waves.simulate(folder / "transistors", "conversion", deck("benches/conversion.sp", header, netlist))
@@ -139,9 +140,7 @@ def run_conversion():
     """The fit without its cubic, then the model's own conversion gain: no transistor run beyond the fit's, so a
     fault in the core reruns in about a fifth of the whole bench's time. At -30 dBm the cubic moves the gain by
     under 0.01 dB."""
-    folder, header, netlist, vdd, corner = post.environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    folder = Path(folder)
-    model, figures = _fit(folder, header, netlist, float(vdd), corner, cubic=False)
+    folder, header, _, model, figures = _fit(cubic=False)
     waves.simulate(folder / "model", "conversion", deck("benches/conversion.sp", header, model=model))
     return {"model_gain_db": post.conversion(folder / "model")["gain_db"]} | figures
 

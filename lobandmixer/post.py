@@ -46,15 +46,15 @@ def _differential(traces, positive, negative):
     return traces[positive] - traces[negative]
 
 
-def _last_window(time):
+def last_window(time, length=spectrum.WINDOW):
     """The start of a run's last window: the benches with one level read it there, after the settling."""
-    return waves.last((time[0], time[-1]), spectrum.WINDOW)
+    return waves.last((time[0], time[-1]), length)
 
 
 def conversion(folder):
     traces = waves.read(folder / "conversion.raw", ["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(lo)", "i(vsupply)", "v(vdd)"])
     time = traces["time"]
-    start = _last_window(time)
+    start = last_window(time)
     spectrum.check_clock(waves.frequency(time, traces["v(lo)"], start, spectrum.WINDOW), LO)
     output = spectrum.lines(time, _differential(traces, "v(ifp)", "v(ifn)"), start)
     source = spectrum.lines(time, _differential(traces, "v(rfp)", "v(rfn)"), start)
@@ -302,7 +302,7 @@ DISTORTION_WINDOW = 100e-9
 
 def harmonics(time, wave, fundamental=RF, length=DISTORTION_WINDOW):
     """(second, third) harmonic below the fundamental in dB, over the run's last 100 ns."""
-    amplitudes = spectrum.lines(time, wave, waves.last((time[0], time[-1]), length), length, 5000)
+    amplitudes = spectrum.lines(time, wave, last_window(time, length), length, 5000)
     first = spectrum.line(amplitudes, fundamental, length)
     return tuple(float(spectrum.db(spectrum.line(amplitudes, order * fundamental, length) / first)) for order in (2, 3))
 
@@ -421,7 +421,7 @@ def gate_edges(time, gp, gn, start, length):
 def gates(folder):
     figures = conversion(folder)
     traces = waves.read(folder / "conversion.raw", ["v(xdut.gp)", "v(xdut.gn)"])
-    skew, duty = gate_edges(traces["time"], traces["v(xdut.gp)"], traces["v(xdut.gn)"], _last_window(traces["time"]), spectrum.WINDOW)
+    skew, duty = gate_edges(traces["time"], traces["v(xdut.gp)"], traces["v(xdut.gn)"], last_window(traces["time"]), spectrum.WINDOW)
     return {**figures, "gate_skew_ps": skew * 1e12, "gate_duty_error_pct": duty}
 
 
