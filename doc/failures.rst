@@ -134,6 +134,16 @@ Benches
   shared reader moved to 200 ns, so every window straddled a step and make model stopped with "compression
   needs three or more rising input levels". The sweep now settles for 200 ns as well.
 
+- **Compression levels read from their step.** Each 50 ns level was read from the instant of its step,
+  where the IF still trails the RF by under 1 ns, so a 2 dB step read 0.02 to 0.04 dB low and ICP1dB 0.06 to
+  0.17 dB low (tt, slow_cold, fast_hot), while the first level, the small-signal reference, was read settled.
+  Each level now lasts 55 ns and is read over its last 50 ns.
+- **The cmfb step read half a nanosecond late.** Once the step came from a trace, the post script took it
+  where v(step) passed 0.5, 0.49 ns after the step began, and the overshoot's averages over whole LO periods,
+  no longer aligned with the LO, read 0.35 % against 0.25 % at tt. It now takes the step where v(step) leaves
+  zero, a breakpoint that falls on a whole number of LO periods.
+- **KLU slowed the LO buffer's bench.** With ``.option klu`` lobuf_edges took 158 s and 55447 steps at tt
+  against 27 s and 39396 with Sparse, and its duty read 0.303 % against 0.295 %, so that bench stays on Sparse.
 - **Budget gain 0.2 to 0.5 dB below the measured gain.** The budget bench read the quad's 900 MHz current
   through meters into the bench's load, which missed the current into the core's own drain capacitance: the
   quad passed 0.907 of the mirror's current at tt, as in the model's first fit. Its gain run now holds the IF

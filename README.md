@@ -97,7 +97,11 @@ the LO running and RF at -30 dBm, and averages the supply current over whole LO 
 wake bench raises en at 20 ns and reads the 20 MHz IF line period by period until it stays within 1 dB of its
 settled value (wake_us), which it takes from the run's last 200 ns. It runs to 900 ns, which measures a
 wake-up of up to 680 ns, and lobandmixer.wake reruns it to 1.3 us, past the row's 1 us, when the wake-up ends
-later. With en low iref's pin sits within 0.21 uV of vss (powerdown bench, three corners).
+later. With en low iref's pin sits within 0.21 uV of vss (powerdown bench, three corners). At fast_hot
+pd_current is leakage, 1.69 uA, and it holds within 0.07 uA when reltol is halved twice; at tt the mean is the
+solver's residue of the LO's charge through the first stages (0.087, 0.216 and 0.058 uA at reltol 1e-4, 5e-5
+and 2.5e-5, standalone runs of the powerdown bench's deck), so the figures below fast_hot's bound the current
+rather than measure it.
 
 One defect is known and not mended yet. The quad gates gp and gn are AC-coupled, and in power-down M42 parks
 them at vdd while the plus path's drive rests at 0 V, so at every wake-up the first LO edge lifts gp above vdd:
