@@ -70,7 +70,9 @@ Operating conditions
 Rows against their limits
 -------------------------
 
-Worst is the value nearest the limit over the corners (and over the 16 mismatch samples for iip2). In
+Worst is the value nearest the limit over the three corners (and over the 16 mismatch samples for iip2).
+The corners do not include slow transistors at 85 C and 1.08 V, where the conversion gain is the lowest
+that any of our runs reads: 3.362 dB (`make tran CORNER=ss VDD=1.08 TEMP=85` at commit 3fcd5a7). In
 signoff/lobandmixer.toml every block is its merged extraction and the nets between them carry the capacitance
 that Magic extracts from the macro's own wires; signoff/lbm_mixer.toml simulates the whole macro's one merged
 extraction. The noise figure is an estimate from .noise at frozen LO states, since ngspice has no periodic

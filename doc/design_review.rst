@@ -7,7 +7,7 @@ changed as listed here, and no limit was eased. A second reading of the plan add
 of the drawn-core plan added rows 13 to 17, a review of the whole-macro plan rows 18, 19 and 22 (its
 rows 20, 21 and 23 concern the quadrature pair, which is not built yet), and a review of the macro's mode
 changes and sign-off cost rows 28 and 29 (its rows 24 to 27, the LO gates at mode changes, are not mended
-yet). The last column names the run or test that covers each row
+yet), and a reading of the documents row 30. The last column names the run or test that covers each row
 and says where that run is still to come.
 
 .. list-table::
@@ -120,14 +120,15 @@ and says where that run is still to come.
        and a supply and iref ramp from zero at three corners (rows gm_loop_pm and gm_startup). The LO
        buffer's vbq replica loop has the same bench (lobuf_loop).
    * - 13
-     - Magic extracts every finger as a device of its own, so the core's 32 MOS become about 247 and a
-       conversion runs 3.4 times slower; the two-tone runs alone would pass CI's time on two cores.
-     - breaks CI
+     - Magic extracts every finger as a device of its own, and the kit's cards divide the fringe
+       capacitance by ng, so each finger gets a one-finger device's fringe: more gate capacitance and a
+       lower gain than the merged form that the schematics and the cards expect (README, Drawn macro).
+     - misreads conv_gain
      - We sign off on our own extraction: Magic's C-only netlist with each device's parallel fingers
        merged into one instance (``lobandmixer.extraction``, ``make pex``), named as lbm_core's
        ``extracted``.
-     - pytest ``tests/test_extraction.py``; the bench CPU times on the extraction in the README (the
-       conversion 106 to 118 s of one core, about what the schematic took).
+     - pytest ``tests/test_extraction.py``; one conversion on Magic's netlists against the merged ones,
+       outside CI (README, Drawn macro).
    * - 14
      - Benches that reach into the core by device name (the trim current, the loop loads, the noise split,
        the budget meters) break once the core is simulated from its extraction.
@@ -212,4 +213,9 @@ and says where that run is still to come.
        runs side by side in make check, the longest benches first.
      - the README's CPU table, the before-and-after table of every changed bench, and the whole run's user
        and system time and its time pinned to two cores, in the README.
+   * - 30
+     - The worst conv_gain covers three corners only; slow transistors at 85 C and 1.08 V read 3.362 dB.
+     - misstates conv_gain (met)
+     - The datasheet and README say so.
+     - ``make tran CORNER=ss VDD=1.08 TEMP=85``, outside CI.
 

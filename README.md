@@ -31,8 +31,10 @@ places the five with its rails, straps and pins (see Drawn macro).
 
 Every figure below comes from the `.ci/run` of commit 3a2d32e on a clean clone with 8 cores, at the corners
 tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
-passives). In signoff/lobandmixer.toml every block is simulated from its merged extraction, and the nets
-between the blocks carry the capacitance that Magic extracts from the macro's own wires (see Drawn macro).
+passives). Worst is over these three corners, which do not include slow transistors at 85 C and 1.08 V, where
+the conversion gain is the lowest that any of our runs reads: 3.362 dB (`make tran CORNER=ss VDD=1.08 TEMP=85`
+on commit 3fcd5a7). In signoff/lobandmixer.toml every block is simulated from its merged extraction, and the
+nets between the blocks carry the capacitance that Magic extracts from the macro's own wires (see Drawn macro).
 The rows marked own are the project's, not the specification's. Every configuration ends in SIGNOFF PASS; the
 stretch row nf_ssb is printed as missed, which gates nothing, and stands in `signoff/pending` with the
 quadrature pair, which is not built yet, and the LO gates' overstress at mode changes, which is not mended yet
@@ -169,7 +171,14 @@ area and is not drawn yet.
 
 `make pex` merges each drawn cell's parallel fingers into one instance per device (summed w, ng the finger
 count, junction areas summed, every capacitor kept), and signoff/lobandmixer.toml names each leaf's merged
-netlist as its extraction. The wire loads of `spice/lbm_mixer.spice` (lbm_wires) are written by make pex too
+netlist as its extraction. The merge is not neutral with the kit's MOS cards, which divide the outer fringe
+capacitance (cfrw) by ng: Magic's finger-by-finger netlist gives every finger the fringe of a one-finger
+device, so it carries more gate capacitance and reads a lower gain. The merged form is the one that the
+schematics (w with ng) and the cards expect, and every figure here is on it. At ss, 1.08 V and 85 C the
+conversion bench reads 2.980 dB on Magic's netlists against 3.362 dB on the merged ones, in 303 against 83
+CPU-seconds (`signoff sim signoff/lobandmixer.toml conversion --corner slow_cold --at vdd=1.08 --at temp=85`
+on commit 3fcd5a7, with `-D merged=build/extracted/lbm_core.spice` and the like for the other four cells).
+The wire loads of `spice/lbm_mixer.spice` (lbm_wires) are written by make pex too
 (lobandmixer.wires): the macro's flat extraction less each cell's own, so they hold the capacitance of the top
 script's wires and of those wires to the cells. A top net's coupling into a net inside a cell is put to vss,
 since the hand-written top can't reach that net. On gp and gn that comes to 7.8 and 8.3 fF in all (the estimates before the drawing were 20 fF); on ifp and ifn to
@@ -185,8 +194,7 @@ netlist drops the line).
 | lbm_bias | one NMOS row in common centroid with dummies, the power-down switches in a row above |
 
 Magic's C-only extraction of lbm_core finds 62 and 64 fF of wiring on dp and dn and 55 and 54 fF on sp and
-sn. Magic's netlist with every finger a device of its own ran the conversion 3.4 times slower than the merged
-one.
+sn.
 
 ## Layout rules
 
