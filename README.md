@@ -37,9 +37,9 @@ on commit 3fcd5a7). In signoff/lobandmixer.toml every block is simulated from it
 nets between the blocks carry the capacitance that Magic extracts from the macro's own wires (see Drawn macro).
 The rows marked own are the project's, not the specification's. Every configuration ends in SIGNOFF PASS; the
 stretch row nf_ssb is printed as missed, which gates nothing, and stands in `signoff/pending` with the
-quadrature pair, which is not built yet, and the LO gates' overstress at mode changes, which is not mended yet
-(see Power-down). The datasheet (doc/datasheet.rst) holds the same rows with the
-model's curves.
+quadrature pair, which is not built yet, the LO gates' overstress at mode changes, which is not mended yet
+(see Power-down), and CI's CPU time, which a later run missed (see Sign-off cost). The datasheet
+(doc/datasheet.rst) holds the same rows with the model's curves.
 
 | row | limit | worst (where) | range | status |
 |---|---|---|---|---|
@@ -238,6 +238,14 @@ CPU-minutes, with the same seven verdicts and every figure the same. The run of 
 cores, 187 CPU-minutes, and 126.1 minutes pinned to two cores. The limits are 120 CPU-minutes, 70 minutes on two
 cores and the specification's 30 minutes on 8 cores, so all three are met, and about 70 of the 160
 CPU-minutes allowed with the quadrature pair remain for it.
+
+The run of commit 1a8465a, which changes only documents from 3fcd5a7 (86.0 CPU-minutes on 8 cores), took 21.1
+minutes and 127.5 CPU-minutes on 8 cores (7582 s user, 70 s system) and 63.5 minutes and 120.9 CPU-minutes
+pinned to two cores (7185 s user, 66 s system), on clean clones with an empty HOME, with the same seven
+verdicts and the same values.csv in both. Its long benches ran 1.3 to 1.7 times their mean runs in the table
+below (the conversion 108 s against 63 s). Nothing that runs changed, so we take it for the machine's speed
+that day, which we have not measured apart; the 120 CPU-minutes are missed by that run, and `ci_time` stands
+in `signoff/pending`.
 
 What changed, bench by bench, with every row, corner, sample count, window and view as before:
 
