@@ -242,8 +242,9 @@ CPU-minutes allowed with the quadrature pair remain for it.
 The run of commit 1a8465a, which changes only documents from 3fcd5a7 (86.0 CPU-minutes on 8 cores), took 21.1
 minutes and 127.5 CPU-minutes on 8 cores (7582 s user, 70 s system) and 63.5 minutes and 120.9 CPU-minutes
 pinned to two cores (7185 s user, 66 s system), on clean clones with an empty HOME, with the same seven
-verdicts and the same values.csv in both. Its long benches ran 1.3 to 1.7 times their mean runs in the table
-below (the conversion 108 s against 63 s). Nothing that runs changed, so we take it for the machine's speed
+verdicts and the same values.csv in both. In the run on 8 cores its long benches ran 1.3 to 1.7 times their
+mean runs in the table below, read the same way from the run folders' file times (the conversion 108 s against
+63 s). Nothing that runs changed, so we take it for the machine's speed
 that day, which we have not measured apart; the 120 CPU-minutes are missed by that run, and `ci_time` stands
 in `signoff/pending`.
 
